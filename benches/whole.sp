@@ -1,0 +1,55 @@
+Whole circuit, both cores and output logic
+
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/gulmap.spice
+
+.param tclk={1u/fclk_mhz}
+.param trst={8*tclk + 0.3*tclk}
+.param tstop={76*tclk}
+
+* supply and its current sense
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* clock and reset through 50 ohm
+Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
+Rclk clk_src clk 50
+Vrst rst_src 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
+Rrst rst_src rst_n 50
+
+* bias current, 10 uA with 1 Mohm and 100 fF
+Ibias 0 ibias dc 10u
+Rbias ibias 0 1meg
+Cbias ibias 0 100f
+
+* references through 100 ohm
+Vrefp refp_src 0 0.75625
+Rrefp refp_src vrefp 100
+Vrefn refn_src 0 0.44375
+Rrefn refn_src vrefn 100
+Vvcm vcm_src 0 0.6
+Rvcm vcm_src vcm 100
+
+XDUT clk rst_n ibias vrefp vrefn vcm rnd0 rnd1 rawa0 rawa1 rawb0 rawb1 vdd vss gulmap
+
+* each output into a kit flip-flop
+XL0 ql0 qln0 clk rnd0 vdd vdd vss sg13g2_dfrbp_1
+XL1 ql1 qln1 clk rnd1 vdd vdd vss sg13g2_dfrbp_1
+XL2 ql2 qln2 clk rawa0 vdd vdd vss sg13g2_dfrbp_1
+XL3 ql3 qln3 clk rawa1 vdd vdd vss sg13g2_dfrbp_1
+XL4 ql4 qln4 clk rawb0 vdd vdd vss sg13g2_dfrbp_1
+XL5 ql5 qln5 clk rawb1 vdd vdd vss sg13g2_dfrbp_1
+
+.tran 1n {tstop}
+.options method=gear reltol=1e-3 num_threads=1
+.control
+save v(clk) v(rst_n) v(vdd) v(refp_src) v(refn_src) v(vcm_src) i(vdd) i(vrefp) i(vrefn) i(vvcm) v(ibias) v(vrefp) v(vrefn) v(vcm)
+save v(rnd0) v(rnd1) v(rawa0) v(rawa1) v(rawb0) v(rawb1)
+save v(xdut.xca.x1p) v(xdut.xca.x1n) v(xdut.xca.x2p) v(xdut.xca.x2n) v(xdut.xca.ph1e) v(xdut.xca.ph2e)
+save v(xdut.xcb.x1p) v(xdut.xcb.x1n) v(xdut.xcb.x2p) v(xdut.xcb.x2n) v(xdut.xcb.ph1e) v(xdut.xcb.ph2e)
+save v(xdut.s1a) v(xdut.s2a) v(xdut.s1b) v(xdut.s2b)
+run
+set filetype=binary
+write whole.raw
+.endc
+.end

@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed twice before its circuits were built. Each finding below is a
+failing case that was worked through by hand, with its severity, the fix that is now
+in the design and the test or run that covers it. A run is named by its bench in
+``signoff/gulmap.toml`` (for example ``stage``), a test by its pytest name. Where the
+part that would cover a finding is not built yet, the row says so, and the part is on
+the pending list in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 31:32 capacitor ratio with high OTA gain at ss_cold gives a slope of 1.971,
+       where the escape bound is only 4.2 to 4.6 mV, so a 4 mV breakpoint stalls its core.
+     - serious
+     - Cs:Cf = 24:25 (ideal slope 1.960) with VREF = 312.5 mV. The breakpoint target is
+       3.5 mV in every sample, against a bound of 5.5 mV at slope 1.965.
+     - ``stage`` prints each branch slope and the escape bound at the measured slope,
+       at every corner.
+   * - R2
+     - OTA offsets reach the output as about 2.1 Vos and are not reversed by the swap,
+       so unequal offsets in the two stages push the orbit past the repelling fixed point.
+     - serious
+     - The OTA is autozeroed in unity gain while its stage samples, and the swap sits
+       after the OTA (see case 2 below), so the stored offset cancels on both branches.
+     - ``breakpoint`` prints each stage's output offset on each branch beside its
+       trip point, over 30 mismatch samples.
+   * - R3
+     - A PMOS-input StrongARM at ss_cold takes 2.5 to 5 ns to decide, longer than its
+       window, and with both latch outputs high both swap paths close and short the references.
+     - serious
+     - NMOS-input StrongARM with a NAND SR latch. The swap and reference switches close
+       only when DONE shows a decision made in this half period.
+     - ``stage`` prints the decision time for a 1 mV input against the measured window
+       at every corner; ``comparator`` prints it for the comparator alone.
+   * - R4
+     - The comparator fired 0.3 ns before the previous stage's feedback opened, so it
+       integrated on an undriven node.
+     - serious
+     - The early phase falls 1 ns before the sampling phase, while the previous stage
+       still drives the input.
+     - ``breakpoint`` feeds the stage under test from a real residue stage.
+   * - R5
+     - Reset states whose magnitudes add to 2 FS/g give both cores one orbit, so RND is
+       constant in a noiseless run.
+     - serious
+     - Reset states of 0.300 FS and 0.220 FS from a resistor ladder. The plan's rule
+       (16 iterates at least 0.05 FS apart at every slope from 1.94 to 1.98) cannot be
+       met by any pair, so the rule is held for 8 iterates (see R13).
+     - ``test_first_eight_iterates_stay_apart``, ``test_runs_over_sixty_four_cycles``;
+       ``whole`` prints the longest run of RND. The start-up test of the health logic
+       is not built yet.
+   * - R6
+     - At ss_cold and 1.14 V an input pair at 0.7 V starves its tail, and minimum-length
+       transmission gates at 0.55 V do not turn on.
+     - serious
+     - VCM = 0.6 V, input devices about 1 um long, switches 0.5 um long.
+     - gm/ID tables (``make gmid``) and the headroom table in the datasheet; ``whole``
+       at ss_cold.
+   * - R7
+     - The plan's own run times put CI at 31 to 39 minutes.
+     - serious
+     - Short benches, a whole-circuit run timed at typical first.
+     - CI time in each closing note.
+   * - R8
+     - A folded cascode slews each side with half its tail current.
+     - minor
+     - The settling budget uses half the tail current, and the OTA is never left open
+       while its stage samples.
+     - ``stage`` at every corner.
+   * - R9
+     - At 50 MHz the amplify phase is 8.2 ns, too short for a 1.9 ns time constant.
+     - minor
+     - The loop is sized for a short time constant at typical.
+     - ``stage`` at 50 MHz (stretch row ``fast_clock_slope``).
+   * - R10
+     - Comparing the model's slope with ``stage.slope``, which it takes as a parameter,
+       makes the agreement row zero by construction.
+     - minor
+     - The model bench compares orbit slopes fitted from closed loops.
+     - Not built yet (model bench, pending).
+   * - R11
+     - Synchroniser and retiming latency leave only 61 observed cycles of 72.
+     - minor
+     - 8 reset cycles, 4 for release and 64 observed.
+     - ``whole``.
+   * - R12
+     - A single capture edge has little hold margin on the stage-1 and stage-2 bits.
+     - minor
+     - Stage-2 bits are captured on the falling edge, every output on the rising edge.
+     - ``whole`` prints the output errors.
+   * - R13
+     - No pair of reset states keeps 16 iterates 0.05 FS apart over the whole slope window,
+       because the iterates of two orbits cross somewhere in the window after about ten
+       iterations. The best pair on a 0.01 FS grid holds 10 iterates.
+     - minor
+     - The rule is held for 8 iterates, and the longest runs of each core and of RND
+       over 64 cycles are held to 16 over the slope window.
+     - ``test_sixteen_iterates_out_of_reach_for_any_pair``; the plan's 16-iterate test
+       stays in as a listed miss.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With a repetition cutoff of 24 a healthy core near the negative fixed point shows a
+       run of 24 about once in 2e7 bits, so a sticky alarm trips within a second.
+     - serious
+     - On an alarm the health logic drops READY and repeats the 1024-sample start-up
+       tests. It clears the alarm if they pass and latches it if they fail.
+     - Not built yet (health logic and its bench, pending).
+   * - S2
+     - A swap at the OTA inputs meets the autozeroed offset with the opposite sign on one
+       branch, which doubles it there and can stall the core.
+     - serious
+     - The stage selects the reference by the decision and swaps its output after the
+       OTA, so the inputs never swap and the stored offset cancels on both branches.
+     - ``breakpoint`` prints the output offset of each branch.
+   * - S3
+     - A 4-sigma noise allowance lets a core escape every 20 s on noise alone, which a
+       40 ms FIPS run cannot see.
+     - serious
+     - The escape margin left after all offsets must be at least 8 sigma of the total
+       noise in every sample and corner.
+     - Not built yet (noise estimate, model and fips benches, pending).
+   * - S4
+     - The cores never run on transistors with mismatch, so an offset effect missing from
+       the model would ship.
+     - serious
+     - A fixed-seed mismatch run of the whole bench, judged on start-up, longest run and
+       orbit slope.
+     - Not run yet (pending).
+   * - S5
+     - The OTA is checked for stability only in the amplify phase, but in unity gain
+       through its autozero switches its margin is lower.
+     - serious
+     - The loop bench also runs the sampling phase with the real autozero switches and
+       driving stage, held to the same margins.
+     - ``loop`` prints both phases.

@@ -1,0 +1,1 @@
+"""Gulmap measurement code: waveform reading and the fits behind the bench figures."""

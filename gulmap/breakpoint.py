@@ -1,0 +1,56 @@
+"""Figures of the breakpoint bench."""
+
+import sys
+
+import numpy as np
+
+from gulmap.measure import MeasureError, crossings, sample, trip_point
+from gulmap.rawfile import signal
+from gulmap.report import run
+from gulmap.tentmap import GAIN_RATIO
+
+FIRST_RAMP_CYCLE = 4
+NOMINAL_SLOPE = 1 + GAIN_RATIO
+
+
+def figures(waves):
+    time = signal(waves, "time")
+    clock = signal(waves, "clk")
+    half = 0.5 * clock.max()
+    rising = crossings(time, clock, half, "rise")
+    if rising.size < FIRST_RAMP_CYCLE + 2:
+        raise MeasureError("clock not found")
+    period = float(np.median(np.diff(rising)))
+
+    # sample input, decision and output of the stage under test
+    sampled = crossings(time, signal(waves, "ph1e"), half, "fall")
+    held = crossings(time, signal(waves, "ph2e"), half, "fall")
+    sampled = sampled[(sampled > rising[0] + FIRST_RAMP_CYCLE * period) & (sampled < held.max())]
+    if sampled.size < 6:
+        raise MeasureError(f"only {sampled.size} ramp samples")
+    output_at = np.array([held[held > instant][0] for instant in sampled])
+    x = sample(time, signal(waves, "inp") - signal(waves, "inn"), sampled)
+    decisions = (sample(time, signal(waves, "s1"), sampled + 3e-9) > half).astype(int)
+    y = sample(time, signal(waves, "yp") - signal(waves, "yn"), output_at)
+    reference = sample(time, signal(waves, "vrefp") - signal(waves, "vrefn"), output_at)
+    trip = trip_point(x, decisions)
+
+    # output offset of each branch against the ideal stage
+    # The branch is the one the decision chose, which inside the offset band is not sign(x).
+    branch = np.where(decisions == 1, 1, -1)
+    error = y - (NOMINAL_SLOPE * branch * x - GAIN_RATIO * reference)
+    offsets = []
+    for sign in (1, -1):
+        if not np.any(branch == sign):
+            raise MeasureError("a branch has no sample")
+        offsets.append(float(np.mean(error[branch == sign])))
+    return {
+        "offset_mv": [1e3 * trip],
+        "out_offset_pos_mv": [1e3 * offsets[0]],
+        "out_offset_neg_mv": [1e3 * offsets[1]],
+        "ramp_step_mv": [1e3 * float(np.median(np.diff(np.sort(x))))],
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(run("breakpoint", figures, sys.argv))
