@@ -3,12 +3,14 @@ Breakpoint of a residue stage fed by a real stage
 .include $ROOT/circuits/core.spice
 
 .param tclk={1u/fclk_mhz}
-.param tstop={19*tclk}
+.param tstop={11.2*tclk}
 .param tchange={0.25*tclk}
 .param tedge=1n
 
 * supply
-Vdd vdd 0 {vdd}
+* The supply ramps up from zero, because flip-flops without a reset have no unique
+* operating point and a failed one leaves them metastable.
+Vdd vdd 0 pwl(0 0 2n {vdd})
 Vss vss 0 0
 
 * clock through 50 ohm, reset released in the first cycle
@@ -34,39 +36,16 @@ XDCN vrefn vss cap_cmim w=80u l=80u
 XDCM vcm vss cap_cmim w=80u l=80u
 XLB1 ib4 ib4 vdd vdd sg13_lv_pmos w=4u l=2u
 
-* driver input, a staircase that walks its output across zero in steps of about 1 mV
-* The driver's full scale is off by a few mV, so the walk covers -7 to +6 mV of its nominal output.
-.param xd0={(0.3-7m)/1.96} dxd={1m/1.96}
-Vdrp drp_src 0 pwl(0 {0.6+xd0/2}
-+ {3*tclk+tchange} {0.6+(xd0+0*dxd)/2} {3*tclk+tchange+tedge} {0.6+(xd0+0*dxd)/2}
-+ {4*tclk+tchange} {0.6+(xd0+0*dxd)/2} {4*tclk+tchange+tedge} {0.6+(xd0+1*dxd)/2}
-+ {5*tclk+tchange} {0.6+(xd0+1*dxd)/2} {5*tclk+tchange+tedge} {0.6+(xd0+2*dxd)/2}
-+ {6*tclk+tchange} {0.6+(xd0+2*dxd)/2} {6*tclk+tchange+tedge} {0.6+(xd0+3*dxd)/2}
-+ {7*tclk+tchange} {0.6+(xd0+3*dxd)/2} {7*tclk+tchange+tedge} {0.6+(xd0+4*dxd)/2}
-+ {8*tclk+tchange} {0.6+(xd0+4*dxd)/2} {8*tclk+tchange+tedge} {0.6+(xd0+5*dxd)/2}
-+ {9*tclk+tchange} {0.6+(xd0+5*dxd)/2} {9*tclk+tchange+tedge} {0.6+(xd0+6*dxd)/2}
-+ {10*tclk+tchange} {0.6+(xd0+6*dxd)/2} {10*tclk+tchange+tedge} {0.6+(xd0+7*dxd)/2}
-+ {11*tclk+tchange} {0.6+(xd0+7*dxd)/2} {11*tclk+tchange+tedge} {0.6+(xd0+8*dxd)/2}
-+ {12*tclk+tchange} {0.6+(xd0+8*dxd)/2} {12*tclk+tchange+tedge} {0.6+(xd0+9*dxd)/2}
-+ {13*tclk+tchange} {0.6+(xd0+9*dxd)/2} {13*tclk+tchange+tedge} {0.6+(xd0+10*dxd)/2}
-+ {14*tclk+tchange} {0.6+(xd0+10*dxd)/2} {14*tclk+tchange+tedge} {0.6+(xd0+11*dxd)/2}
-+ {15*tclk+tchange} {0.6+(xd0+11*dxd)/2} {15*tclk+tchange+tedge} {0.6+(xd0+12*dxd)/2}
-+ {16*tclk+tchange} {0.6+(xd0+12*dxd)/2} {16*tclk+tchange+tedge} {0.6+(xd0+13*dxd)/2})
-Vdrn drn_src 0 pwl(0 {0.6-xd0/2}
-+ {3*tclk+tchange} {0.6-(xd0+0*dxd)/2} {3*tclk+tchange+tedge} {0.6-(xd0+0*dxd)/2}
-+ {4*tclk+tchange} {0.6-(xd0+0*dxd)/2} {4*tclk+tchange+tedge} {0.6-(xd0+1*dxd)/2}
-+ {5*tclk+tchange} {0.6-(xd0+1*dxd)/2} {5*tclk+tchange+tedge} {0.6-(xd0+2*dxd)/2}
-+ {6*tclk+tchange} {0.6-(xd0+2*dxd)/2} {6*tclk+tchange+tedge} {0.6-(xd0+3*dxd)/2}
-+ {7*tclk+tchange} {0.6-(xd0+3*dxd)/2} {7*tclk+tchange+tedge} {0.6-(xd0+4*dxd)/2}
-+ {8*tclk+tchange} {0.6-(xd0+4*dxd)/2} {8*tclk+tchange+tedge} {0.6-(xd0+5*dxd)/2}
-+ {9*tclk+tchange} {0.6-(xd0+5*dxd)/2} {9*tclk+tchange+tedge} {0.6-(xd0+6*dxd)/2}
-+ {10*tclk+tchange} {0.6-(xd0+6*dxd)/2} {10*tclk+tchange+tedge} {0.6-(xd0+7*dxd)/2}
-+ {11*tclk+tchange} {0.6-(xd0+7*dxd)/2} {11*tclk+tchange+tedge} {0.6-(xd0+8*dxd)/2}
-+ {12*tclk+tchange} {0.6-(xd0+8*dxd)/2} {12*tclk+tchange+tedge} {0.6-(xd0+9*dxd)/2}
-+ {13*tclk+tchange} {0.6-(xd0+9*dxd)/2} {13*tclk+tchange+tedge} {0.6-(xd0+10*dxd)/2}
-+ {14*tclk+tchange} {0.6-(xd0+10*dxd)/2} {14*tclk+tchange+tedge} {0.6-(xd0+11*dxd)/2}
-+ {15*tclk+tchange} {0.6-(xd0+11*dxd)/2} {15*tclk+tchange+tedge} {0.6-(xd0+12*dxd)/2}
-+ {16*tclk+tchange} {0.6-(xd0+12*dxd)/2} {16*tclk+tchange+tedge} {0.6-(xd0+13*dxd)/2})
+* driver input, set each cycle by a successive-approximation search on the decision
+* The search starts 8 mV either side of the driver's nominal zero crossing, so it covers
+* the comparator's offset plus the driver's own full-scale error.
+.param xdlo={(0.3-8m)/1.96} xdhi={(0.3+8m)/1.96}
+.csparam tclk={1u/fclk_mhz}
+.csparam vddv={vdd}
+.csparam xdlo={(0.3-8m)/1.96}
+.csparam xdhi={(0.3+8m)/1.96}
+Vdrp drp_src 0 dc {0.6+(xdlo+xdhi)/4}
+Vdrn drn_src 0 dc {0.6-(xdlo+xdhi)/4}
 Rdrp drp_src drp 1k
 Rdrn drn_src drn 1k
 
@@ -81,7 +60,37 @@ CZN zn vss 300f
 .options method=gear reltol=1e-4 num_threads=1
 .control
 save v(clk) v(ph1e) v(ph2e) v(inp) v(inn) v(yp) v(yn) v(s1) v(vrefp) v(vrefn)
+
+* stop after each decision, before the driver samples again
+let steps = 9
+let cycle = 2
+while cycle < 2 + steps
+  let stoptime = (cycle + 0.6) * tclk
+  stop when time = $&stoptime
+  let cycle = cycle + 1
+end
 run
+
+* halve the interval on each decision
+let low = xdlo
+let high = xdhi
+let step = 0
+while step < steps
+  let decision = v(s1)[length(v(s1)) - 1]
+  let middle = (low + high) / 2
+  if decision gt vddv / 2
+    let high = middle
+  else
+    let low = middle
+  end
+  let middle = (low + high) / 2
+  let positive = 0.6 + middle / 2
+  let negative = 0.6 - middle / 2
+  alter vdrp dc = $&positive
+  alter vdrn dc = $&negative
+  resume
+  let step = step + 1
+end
 set filetype=binary
 write breakpoint.raw
 .endc

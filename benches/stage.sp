@@ -8,7 +8,9 @@ Residue stage slope and decision time
 .param tedge=1n
 
 * supply
-Vdd vdd 0 {vdd}
+* The supply ramps up from zero, because flip-flops without a reset have no unique
+* operating point and a failed one leaves them metastable.
+Vdd vdd 0 pwl(0 0 2n {vdd})
 Vss vss 0 0
 
 * clock through 50 ohm, reset released in the first cycle

@@ -5,10 +5,12 @@ Whole circuit, both cores and output logic
 
 .param tclk={1u/fclk_mhz}
 .param trst={8*tclk + 0.3*tclk}
-.param tstop={76*tclk}
+.param tstop={76.5*tclk}
 
 * supply and its current sense
-Vdd vdd 0 {vdd}
+* The supply ramps up from zero, because flip-flops without a reset have no unique
+* operating point and a failed one leaves them metastable.
+Vdd vdd 0 pwl(0 0 2n {vdd})
 Vss vss 0 0
 
 * clock and reset through 50 ohm

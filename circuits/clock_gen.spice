@@ -1,65 +1,58 @@
 * Nonoverlapping clock generator
 .subckt clock_gen CLK RST_N PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB RST RSTB VDD VSS
 
-* clock input
-XCKN CKN CLK VDD VSS sg13g2_inv_1
-XCKP CKP CKN VDD VSS sg13g2_inv_1
+* Every phase is decoded from CLK and two delayed copies of it, LATE1 (lead) and LATE2 (gap).
+* PH1 and PH2 never overlap because LATE2 is a delayed copy of LATE1.
+* The long-channel stages track over the corners because mobility and threshold move in opposite directions with temperature.
 
-* early phases
-* Each early phase rises only after the other main phase has been low for the gap delay,
-* and falls with its own clock level, so the main phases follow it by the lead delay.
-XE1 E1 CKN G2 VDD VSS sg13g2_nor2_1
-XE2 E2 CKP G1 VDD VSS sg13g2_nor2_1
+* lead delay
+XLEADP SLOW1 CLK VDD VDD sg13_lv_pmos w=0.6u l=1.85u    ; long channel sets about 1 ns, wider to match the nmos edge
+XLEADN SLOW1 CLK VSS VSS sg13_lv_nmos w=0.15u l=1.85u
+XLATE1P LATE1 SLOW1 VDD VDD sg13_lv_pmos w=2u l=0.13u     ; restores the edge for two gates and the gap stage
+XLATE1N LATE1 SLOW1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* lead delay, PH1
-XL1A L1A E1 VDD VSS sg13g2_dlygate4sd3_1   ; about 0.37 ns each at tt
-XL1B L1B L1A VDD VSS sg13g2_dlygate4sd3_1
-XL1C L1C L1B VDD VSS sg13g2_dlygate4sd2_1
+* gap delay
+XGAPP SLOW2 LATE1 VDD VDD sg13_lv_pmos w=0.65u l=2.3u     ; long channel sets about 1.5 ns, wider to match the nmos edge
+XGAPN SLOW2 LATE1 VSS VSS sg13_lv_nmos w=0.15u l=2.3u
+XLATE2P LATE2 SLOW2 VDD VDD sg13_lv_pmos w=3u l=0.13u     ; restores the edge for four gates
+XLATE2N LATE2 SLOW2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
-* lead delay, PH2
-XL2A L2A E2 VDD VSS sg13g2_dlygate4sd3_1
-XL2B L2B L2A VDD VSS sg13g2_dlygate4sd3_1
-XL2C L2C L2B VDD VSS sg13g2_dlygate4sd2_1
+* phase decode
+XEARLY1 EARLY1B CLK LATE2 VDD VSS sg13g2_nand2_2
+XMAIN1 MAIN1B LATE1 LATE2 VDD VSS sg13g2_nand2_2
+XEARLY2 EARLY2 CLK LATE2 VDD VSS sg13g2_nor2_2
+XMAIN2 MAIN2 LATE1 LATE2 VDD VSS sg13g2_nor2_2
 
-* main phases, high from the early rise to the delayed fall
-XM1 M1N E1 L1C VDD VSS sg13g2_nor2_1
-XM2 M2N E2 L2C VDD VSS sg13g2_nor2_1
-XM1P M1 M1N VDD VSS sg13g2_inv_2        ; fast split keeps the complement skew under 50 ps
-XM2P M2 M2N VDD VSS sg13g2_inv_2
+* complements
+* Each output pair is driven from a node and its inverse, so the pair skew is about one inv_4 delay.
+XEARLY1S EARLY1 EARLY1B VDD VSS sg13g2_inv_4
+XMAIN1S MAIN1 MAIN1B VDD VSS sg13g2_inv_4
+XEARLY2S EARLY2B EARLY2 VDD VSS sg13g2_inv_4
+XMAIN2S MAIN2B MAIN2 VDD VSS sg13g2_inv_4
 
-* gap delay, PH1 to PH2
-XG1A G1A M1 VDD VSS sg13g2_dlygate4sd3_1
-XG1B G1B G1A VDD VSS sg13g2_dlygate4sd3_1
-XG1C G1C G1B VDD VSS sg13g2_dlygate4sd3_1
-XG1D G1 G1C VDD VSS sg13g2_dlygate4sd2_1
-
-* gap delay, PH2 to PH1
-XG2A G2A M2 VDD VSS sg13g2_dlygate4sd3_1
-XG2B G2B G2A VDD VSS sg13g2_dlygate4sd3_1
-XG2C G2C G2B VDD VSS sg13g2_dlygate4sd3_1
-XG2D G2 G2C VDD VSS sg13g2_dlygate4sd2_1
-
-* early complements
-XE1N E1N E1 VDD VSS sg13g2_inv_2
-XE2N E2N E2 VDD VSS sg13g2_inv_2
-
-* output drivers
-* Each pair is driven from one node and its inverse, so the skew is about one inv_2 delay.
-XOP1 PH1 M1 VDD VSS sg13g2_buf_4          ; about 100 fF of switch gates and logic
-XOP1B PH1B M1N VDD VSS sg13g2_buf_4
-XOP1E PH1E E1 VDD VSS sg13g2_buf_4
-XOP1EB PH1EB E1N VDD VSS sg13g2_buf_4
-XOP2 PH2 M2 VDD VSS sg13g2_buf_4
-XOP2B PH2B M2N VDD VSS sg13g2_buf_4
-XOP2E PH2E E2 VDD VSS sg13g2_buf_4
-XOP2EB PH2EB E2N VDD VSS sg13g2_buf_4
+* output drivers, about 100 fF of switch gates each
+* The drivers behind the inv_4 split are 30 % wider to make up its delay.
+XPH1P PH1 MAIN1B VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4        ; about 100 ps edges into 100 fF
+XPH1N PH1 MAIN1B VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2
+XPH1BP PH1B MAIN1 VDD VDD sg13_lv_pmos w=9u l=0.13u ng=4       ; wider, behind the split
+XPH1BN PH1B MAIN1 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2
+XPH1EP PH1E EARLY1B VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4     ; about 100 ps edges into 100 fF
+XPH1EN PH1E EARLY1B VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2
+XPH1EBP PH1EB EARLY1 VDD VDD sg13_lv_pmos w=9u l=0.13u ng=4    ; wider, behind the split
+XPH1EBN PH1EB EARLY1 VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2
+XPH2P PH2 MAIN2B VDD VDD sg13_lv_pmos w=9u l=0.13u ng=4        ; wider, behind the split
+XPH2N PH2 MAIN2B VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2
+XPH2BP PH2B MAIN2 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4       ; about 100 ps edges into 100 fF
+XPH2BN PH2B MAIN2 VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2
+XPH2EP PH2E EARLY2B VDD VDD sg13_lv_pmos w=9u l=0.13u ng=4     ; wider, behind the split
+XPH2EN PH2E EARLY2B VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2
+XPH2EBP PH2EB EARLY2 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4    ; about 100 ps edges into 100 fF
+XPH2EBN PH2EB EARLY2 VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2
 
 * reset synchroniser
 * RST_N clears both flops at once, so reset asserts without a clock and releases on the second rising edge.
-XTIE ONE VDD VSS sg13g2_tiehi
-XS1 S1 S1N CKP ONE RST_N VDD VSS sg13g2_dfrbp_1
-XS2 S2 S2N CKP S1 RST_N VDD VSS sg13g2_dfrbp_1
-XORST RST S2N VDD VSS sg13g2_buf_4
-XORSTB RSTB S2 VDD VSS sg13g2_buf_4
+* The first flop takes RST_N as its data instead of a tie cell, which is the same once reset is released.
+XS1 S1 S1N CLK RST_N RST_N VDD VSS sg13g2_dfrbp_1
+XS2 RSTB RST CLK S1 RST_N VDD VSS sg13g2_dfrbp_1
 
 .ends

@@ -9,7 +9,7 @@ from gulmap.rawfile import signal
 from gulmap.report import run
 from gulmap.tentmap import GAIN_RATIO
 
-FIRST_RAMP_CYCLE = 4
+FIRST_SEARCH_CYCLE = 2
 NOMINAL_SLOPE = 1 + GAIN_RATIO
 
 
@@ -18,16 +18,16 @@ def figures(waves):
     clock = signal(waves, "clk")
     half = 0.5 * clock.max()
     rising = crossings(time, clock, half, "rise")
-    if rising.size < FIRST_RAMP_CYCLE + 2:
+    if rising.size < FIRST_SEARCH_CYCLE + 2:
         raise MeasureError("clock not found")
     period = float(np.median(np.diff(rising)))
 
     # sample input, decision and output of the stage under test
     sampled = crossings(time, signal(waves, "ph1e"), half, "fall")
     held = crossings(time, signal(waves, "ph2e"), half, "fall")
-    sampled = sampled[(sampled > rising[0] + FIRST_RAMP_CYCLE * period) & (sampled < held.max())]
+    sampled = sampled[(sampled > FIRST_SEARCH_CYCLE * period) & (sampled < held.max())]
     if sampled.size < 6:
-        raise MeasureError(f"only {sampled.size} ramp samples")
+        raise MeasureError(f"only {sampled.size} search samples")
     output_at = np.array([held[held > instant][0] for instant in sampled])
     x = sample(time, signal(waves, "inp") - signal(waves, "inn"), sampled)
     decisions = (sample(time, signal(waves, "s1"), sampled + 3e-9) > half).astype(int)
@@ -48,7 +48,7 @@ def figures(waves):
         "offset_mv": [1e3 * trip],
         "out_offset_pos_mv": [1e3 * offsets[0]],
         "out_offset_neg_mv": [1e3 * offsets[1]],
-        "ramp_step_mv": [1e3 * float(np.median(np.diff(np.sort(x))))],
+        "resolution_mv": [1e3 * float(np.min(x[decisions == 1]) - np.max(x[decisions == 0]))],
     }
 
 
