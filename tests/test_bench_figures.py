@@ -1,0 +1,206 @@
+"""Bench figures from synthetic waveforms with known answers."""
+
+import numpy as np
+import pytest
+
+from gulmap import breakpoint, stage, whole
+from gulmap.measure import MeasureError
+from gulmap.rawfile import RawFileError, read_raw
+
+PERIOD = 40e-9
+VDD = 1.2
+STEP = 0.05e-9
+
+
+def square(time, high_from, high_to):
+    """Logic level that is high from high_from to high_to within every period."""
+    phase = np.mod(time, PERIOD)
+    return np.where((phase >= high_from) & (phase < high_to), VDD, 0.0)
+
+
+def held(time, instants, values):
+    """Staircase that takes values[k] at instants[k] and holds it."""
+    index = np.searchsorted(instants, time, side="right") - 1
+    return np.where(index >= 0, np.asarray(values)[np.clip(index, 0, None)], values[0])
+
+
+def stage_waves(slope, full_scale, decision_delay):
+    time = np.arange(0, 10 * PERIOD, STEP)
+    inputs = np.array([0.1, 0.1, 0.1, 0.06, 0.24, -0.06, -0.24, 0.001, -0.001, 0.1])
+    cycle = np.floor(time / PERIOD).astype(int)
+    x = inputs[cycle]
+    sampled = np.arange(10) * PERIOD + 20.4e-9
+    output = slope * np.abs(inputs) - full_scale
+    done = square(time, 20.4e-9 + decision_delay, 40e-9)
+    return {
+        "time": time,
+        "v(clk)": square(time, 0, 20e-9),
+        "v(ph1e)": square(time, 2.9e-9, 20.4e-9),
+        "v(ph2e)": square(time, 22.9e-9, 39.9e-9),
+        "v(ph2)": square(time, 22.9e-9, 40.9e-9),
+        "v(done1)": done,
+        "v(s1)": held(time, sampled + decision_delay, np.where(inputs > 0, VDD, 0.0)),
+        "v(inp)": 0.6 + x / 2,
+        "v(inn)": 0.6 - x / 2,
+        "v(yp)": 0.6 + held(time, sampled + 5e-9, output) / 2,
+        "v(yn)": 0.6 - held(time, sampled + 5e-9, output) / 2,
+    }
+
+
+def test_stage_slopes_and_decision():
+    result = stage.figures(stage_waves(1.955, 0.3, 1.2e-9))
+    assert result["slope"] == pytest.approx([1.955, 1.955], abs=1e-6)
+    assert result["full_scale_mv"][0] == pytest.approx(300, abs=0.01)
+    assert result["decision_ns"][0] == pytest.approx(1.2, abs=0.06)
+    assert result["window_ns"][0] == pytest.approx(2.5, abs=0.06)
+    assert result["wrong_decisions"] == [0]
+    assert result["escape_bound_mv"][0] == pytest.approx(7.23, abs=0.02)
+
+
+def test_stage_rejects_a_halved_output():
+    waves = stage_waves(1.96, 0.3, 1.0e-9)
+    waves["v(yp)"] = 0.6 + (waves["v(yp)"] - 0.6) / 2
+    waves["v(yn)"] = 0.6 + (waves["v(yn)"] - 0.6) / 2
+    with pytest.raises(MeasureError):
+        stage.figures(waves)
+
+
+def test_stage_swapped_output_gives_negative_slope():
+    waves = stage_waves(1.96, 0.3, 1.0e-9)
+    waves["v(yp)"], waves["v(yn)"] = waves["v(yn)"], waves["v(yp)"]
+    with pytest.raises(MeasureError):
+        stage.figures(waves)
+
+
+def test_stage_missing_vector_fails():
+    waves = stage_waves(1.96, 0.3, 1.0e-9)
+    del waves["v(done1)"]
+    with pytest.raises(RawFileError):
+        stage.figures(waves)
+
+
+def breakpoint_waves(trip, stuck=None):
+    time = np.arange(0, 11.2 * PERIOD, STEP)
+    search = np.array([0.0, 0.0, -8, 8, -4, 4, -2, 2, -1, 1, 0.5, 0.5]) * 1e-3 + trip
+    cycle = np.floor(time / PERIOD).astype(int)
+    x = search[cycle]
+    sampled = np.arange(12) * PERIOD + 20.4e-9
+    decided = np.where(search > trip, VDD, 0.0) if stuck is None else np.full(12, stuck)
+    branch = np.where(search > trip, 1, -1)
+    output = 1.96 * branch * search - 0.96 * 0.3125 + 0.002
+    return {
+        "time": time,
+        "v(clk)": square(time, 0, 20e-9),
+        "v(ph1e)": square(time, 2.9e-9, 20.4e-9),
+        "v(ph2e)": square(time, 22.9e-9, 39.9e-9),
+        "v(s1)": held(time, sampled + 1e-9, decided),
+        "v(inp)": 0.6 + x / 2,
+        "v(inn)": 0.6 - x / 2,
+        "v(yp)": 0.6 + held(time, sampled + 5e-9, output) / 2,
+        "v(yn)": 0.6 - held(time, sampled + 5e-9, output) / 2,
+        "v(vrefp)": np.full_like(time, 0.75625),
+        "v(vrefn)": np.full_like(time, 0.44375),
+    }
+
+
+@pytest.mark.parametrize("trip", [0.0032, -0.0021])
+def test_breakpoint_trip_and_output_offset(trip):
+    result = breakpoint.figures(breakpoint_waves(trip))
+    assert result["offset_mv"][0] == pytest.approx(1e3 * trip, abs=0.3)
+    assert result["out_offset_pos_mv"][0] == pytest.approx(2.0, abs=0.01)
+    assert result["out_offset_neg_mv"][0] == pytest.approx(2.0, abs=0.01)
+
+
+def test_breakpoint_without_a_crossing_fails():
+    waves = breakpoint_waves(0.002, stuck=VDD)
+    with pytest.raises(MeasureError):
+        breakpoint.figures(waves)
+
+
+def test_raw_file_garbled(tmp_path):
+    path = tmp_path / "bad.raw"
+    path.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 4\nVariables:\n\t0\ttime\ttime\n")
+    with pytest.raises(RawFileError):
+        read_raw(path)
+    path.write_bytes(b"")
+    with pytest.raises(RawFileError):
+        read_raw(path)
+
+
+def test_raw_file_ascii_round_trip(tmp_path):
+    path = tmp_path / "ok.raw"
+    path.write_text("Title: t\nPlotname: Transient\nFlags: real\nNo. Variables: 2\nNo. Points: 2\n"
+                    "Variables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n"
+                    "0\t0.0\n\t1.5\n1\t1e-9\n\t2.5\n")
+    waves = read_raw(path)
+    assert waves["v(a)"] == pytest.approx([1.5, 2.5])
+
+
+def whole_waves(slope, supply_ma):
+    cycles = 77
+    time = np.arange(0, cycles * PERIOD, STEP)
+    release = 8.3 * PERIOD
+    cycle = np.floor(time / PERIOD).astype(int)
+    waves = {"time": time, "v(clk)": square(time, 0, 20e-9),
+             "v(rst_n)": np.where(time > release, VDD, 0.0),
+             "v(vdd)": np.full_like(time, VDD), "i(vdd)": np.full_like(time, -supply_ma * 1e-3),
+             "v(ibias)": np.full_like(time, 0.5)}
+    for name, value in (("refp_src", 0.75625), ("refn_src", 0.44375), ("vcm_src", 0.6)):
+        waves[f"v({name})"] = np.full_like(time, value)
+    for name in ("i(vrefp)", "i(vrefn)", "i(vvcm)"):
+        waves[name] = np.zeros_like(time)
+
+    # iterate each core: stage 1 samples at 20.4 ns, stage 2 at 40.4 ns of every cycle
+    bits = {}
+    for core, x0 in (("a", 0.3005), ("b", 0.2204)):
+        residues = [x0 * 0.3]
+        for _ in range(2 * cycles):
+            residues.append(slope * abs(residues[-1]) - 0.3)
+        residues = np.array(residues[: 2 * cycles])
+        stage1 = residues[0::2]
+        stage2 = residues[1::2]
+        for stage, values, sample_at in ((1, stage1, 20.4e-9), (2, stage2, 40.4e-9)):
+            instants = np.arange(cycles) * PERIOD + sample_at
+            early = square(time - (sample_at - 17.5e-9), 0, 17.5e-9)
+            waves[f"v(xdut.xc{core}.ph{stage}e)"] = early
+            level = held(time, instants - 20e-9, values)
+            waves[f"v(xdut.xc{core}.x{stage}p)"] = 0.6 + level / 2
+            waves[f"v(xdut.xc{core}.x{stage}n)"] = 0.6 - level / 2
+            decided = held(time, instants + 1e-9, (values > 0).astype(float))
+            waves[f"v(xdut.s{stage}{core})"] = VDD * decided
+        bits[core] = (stage1 > 0).astype(int), (stage2 > 0).astype(int)
+
+    # register the outputs one cycle after each decision
+    def registered(values):
+        return VDD * held(time, np.arange(cycles) * PERIOD + 40.2e-9, values.astype(float))
+
+    for core in ("a", "b"):
+        waves[f"v(raw{core}0)"] = registered(bits[core][0])
+        waves[f"v(raw{core}1)"] = registered(np.concatenate(([0], bits[core][1][:-1])))
+    waves["v(rnd0)"] = registered(bits["a"][0] ^ bits["b"][0])
+    waves["v(rnd1)"] = registered(np.concatenate(([0], (bits["a"][1] ^ bits["b"][1])[:-1])))
+    return waves
+
+
+def test_whole_figures_known_orbit():
+    result = whole.figures(whole_waves(1.955, 1.5))
+    assert result["orbit_slope"] == pytest.approx([1.955, 1.955], abs=1e-3)
+    assert result["power_mw"][0] == pytest.approx(1.8 + 0.005, abs=0.01)
+    assert result["output_errors"] == [0]
+    assert 1 <= result["startup_cycles"][0] <= 8
+    assert all(1 <= run <= 16 for run in result["longest_run"])
+
+
+def test_whole_catches_a_wrong_output_bit():
+    waves = whole_waves(1.955, 1.5)
+    waves["v(rnd0)"] = VDD - waves["v(rnd0)"]
+    assert whole.figures(waves)["output_errors"][0] > 0
+
+
+def test_whole_stalled_core_fails():
+    waves = whole_waves(1.955, 1.5)
+    for stage in (1, 2):
+        waves[f"v(xdut.xca.x{stage}p)"] = np.full_like(waves["time"], 0.9)
+        waves[f"v(xdut.xca.x{stage}n)"] = np.full_like(waves["time"], 0.3)
+    with pytest.raises(MeasureError):
+        whole.figures(waves)
