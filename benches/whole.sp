@@ -13,9 +13,10 @@ Whole circuit, both cores and output logic
 Vdd vdd 0 pwl(0 0 2n {vdd})
 Vss vss 0 0
 
-* clock and reset through 50 ohm
+* clock and reset through 50 ohm, with the pad capacitance at CLK
 Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
 Rclk clk_src clk 50
+Cclk clk 0 50f
 Vrst rst_src 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
 Rrst rst_src rst_n 50
 

@@ -62,12 +62,12 @@ XM27 VBIC IB VDD VDD sg13_lv_pmos w=7u l=1u ng=1
 XM28 VBIC VBIC TAIL VSS sg13_lv_nmos w=0.4u l=3u ng=1
 
 * common-mode sense capacitors
-XC1 CMC OUTP cap_cmim w=2.8u l=2.8u
-XC2 CMC OUTN cap_cmim w=2.8u l=2.8u
+XC1 CMC OUTP cap_cmim w=4u l=4u        ; 25 fF, a larger share of CMC against the XM6 gate
+XC2 CMC OUTN cap_cmim w=4u l=4u
 
-* refresh capacitors, charged to VCM - VBN while PHS is high
-XC3 RPB RP cap_cmim w=3.6u l=3.6u
-XC4 RNB RN cap_cmim w=3.6u l=3.6u
+* refresh capacitors, set A charged to VCM - VBN while PHS is high and applied while PHA is high
+XC3 RPB RP cap_cmim w=5u l=5u          ; 38 fF, larger than the sense pair for a fast start
+XC4 RNB RN cap_cmim w=5u l=5u
 XM29 RP PHA OUTP VSS sg13_lv_nmos w=1u l=0.5u
 XM30 RP PHAB OUTP VDD sg13_lv_pmos w=2u l=0.5u
 XM31 RN PHA OUTN VSS sg13_lv_nmos w=1u l=0.5u
@@ -80,6 +80,24 @@ XM37 RPB PHA CMC VSS sg13_lv_nmos w=1u l=0.5u
 XM38 RNB PHA CMC VSS sg13_lv_nmos w=1u l=0.5u
 XM39 RPB PHS VBN VSS sg13_lv_nmos w=1u l=0.5u
 XM40 RNB PHS VBN VSS sg13_lv_nmos w=1u l=0.5u
+
+* refresh capacitors, set B charged while PHA is high and applied while PHS is high
+* With only the sense pair on CMC in the autozero phase, a few mV of injection on CMC
+* moved the output common mode by 0.2 V, because the XM6 gate outweighs the sense pair.
+XC7 SPB SP cap_cmim w=5u l=5u
+XC8 SNB SN cap_cmim w=5u l=5u
+XM53 SP PHS OUTP VSS sg13_lv_nmos w=1u l=0.5u
+XM54 SP PHSB OUTP VDD sg13_lv_pmos w=2u l=0.5u
+XM55 SN PHS OUTN VSS sg13_lv_nmos w=1u l=0.5u
+XM56 SN PHSB OUTN VDD sg13_lv_pmos w=2u l=0.5u
+XM57 SP PHA VCM VSS sg13_lv_nmos w=1u l=0.5u
+XM58 SP PHAB VCM VDD sg13_lv_pmos w=2u l=0.5u
+XM59 SN PHA VCM VSS sg13_lv_nmos w=1u l=0.5u
+XM60 SN PHAB VCM VDD sg13_lv_pmos w=2u l=0.5u
+XM61 SPB PHS CMC VSS sg13_lv_nmos w=1u l=0.5u
+XM62 SNB PHS CMC VSS sg13_lv_nmos w=1u l=0.5u
+XM63 SPB PHA VBN VSS sg13_lv_nmos w=1u l=0.5u
+XM64 SNB PHA VBN VSS sg13_lv_nmos w=1u l=0.5u
 
 * autozero switches, unity gain while PHS is high
 XM41 OUTP PHS INN VSS sg13_lv_nmos w=4u l=0.5u

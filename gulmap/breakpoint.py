@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from gulmap.measure import MeasureError, crossings, sample, trip_point
+from gulmap.measure import MeasureError, crossings, sample, sampling_instants, trip_point
 from gulmap.rawfile import signal
 from gulmap.report import run
 from gulmap.tentmap import GAIN_RATIO
@@ -23,8 +23,8 @@ def figures(waves):
     period = float(np.median(np.diff(rising)))
 
     # sample input, decision and output of the stage under test
-    sampled = crossings(time, signal(waves, "ph1e"), half, "fall")
-    held = crossings(time, signal(waves, "ph2e"), half, "fall")
+    sampled = sampling_instants(time, signal(waves, "ph1e"), clock.max())
+    held = sampling_instants(time, signal(waves, "ph2e"), clock.max())
     sampled = sampled[(sampled > FIRST_SEARCH_CYCLE * period) & (sampled < held.max())]
     if sampled.size < 6:
         raise MeasureError(f"only {sampled.size} search samples")

@@ -33,6 +33,21 @@ def crossings(time, wave, level, edge="rise"):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+SAMPLE_LEVEL = 0.95
+SAMPLE_LEAD = 0.3e-9
+
+
+def sampling_instants(time, early_phase, supply):
+    """Instants at which a stage's input is read, just before its early phase falls.
+
+    The falling edge itself kicks the input through the closing switches and the
+    comparator, so the settled value that the previous stage delivered is read
+    0.3 ns before the edge starts. Every transfer of a stage is then taken from one
+    settled voltage to the next, the way the orbit sees it.
+    """
+    return crossings(time, early_phase, SAMPLE_LEVEL * supply, "fall") - SAMPLE_LEAD
+
+
 def sample(time, wave, instants):
     """Waveform values at given instants, which must lie inside the record."""
     time = _as_array(time, "time")

@@ -4,7 +4,8 @@ import sys
 
 import numpy as np
 
-from gulmap.measure import MeasureError, branch_slope, crossings, escape_bound, sample
+from gulmap.measure import (MeasureError, branch_slope, crossings, escape_bound, sample,
+                            sampling_instants)
 from gulmap.rawfile import signal
 from gulmap.report import run
 
@@ -22,11 +23,14 @@ def figures(waves):
     period = float(np.median(np.diff(rising)))
 
     # index the samples by cycle
-    sampled = crossings(time, signal(waves, "ph1e"), half, "fall")
-    held = crossings(time, signal(waves, "ph2e"), half, "fall")
+    supply = clock.max()
+    fired = crossings(time, signal(waves, "ph1e"), half, "fall")
+    sampled = sampling_instants(time, signal(waves, "ph1e"), supply)
+    held = sampling_instants(time, signal(waves, "ph2e"), supply)
     amplify = crossings(time, signal(waves, "ph2"), half, "rise")
     done = crossings(time, signal(waves, "done1"), half, "rise")
     cycle_of = {int((instant - rising[0]) // period): instant for instant in sampled}
+    fired_in = {int((instant - rising[0]) // period): instant for instant in fired}
     missing = [k for k in SLOPE_CYCLES + DECISION_CYCLES if k not in cycle_of]
     if missing:
         raise MeasureError(f"no sampling edge in cycles {missing}")
@@ -52,10 +56,12 @@ def figures(waves):
     windows = []
     wrong = 0
     for k in DECISION_CYCLES:
-        instant = cycle_of[k]
+        if k not in fired_in:
+            raise MeasureError(f"no comparator clock edge in cycle {k}")
+        instant = fired_in[k]
         decisions.append(after(done, instant) - instant)
         windows.append(after(amplify, instant) - instant)
-        x_k = sample(time, signal(waves, "inp") - signal(waves, "inn"), instant)[0]
+        x_k = sample(time, signal(waves, "inp") - signal(waves, "inn"), cycle_of[k])[0]
         bit = sample(time, signal(waves, "s1"), after(done, instant) + 0.5e-9)[0] > half
         wrong += int(bit != (x_k > 0))
     decision = max(decisions)

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from gulmap.measure import (MeasureError, crossings, longest_run, orbit_slope, sample,
-                            startup_cycles)
+                            sampling_instants, startup_cycles)
 from gulmap.rawfile import signal
 from gulmap.report import run
 
@@ -21,7 +21,7 @@ def core_residues(waves, time, core, start, stop, half):
     pairs = []
     for stage in (1, 2):
         early = signal(waves, prefix + f"ph{stage}e")
-        edges = crossings(time, early, half, "fall")
+        edges = sampling_instants(time, early, 2 * half)
         edges = edges[(edges > start) & (edges < stop)]
         x = (sample(time, signal(waves, prefix + f"x{stage}p"), edges)
              - sample(time, signal(waves, prefix + f"x{stage}n"), edges))
