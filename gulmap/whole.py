@@ -10,6 +10,7 @@ from gulmap.rawfile import signal
 from gulmap.report import run
 
 RESET_CYCLES_RELEASE = 4
+SYNCHRONISER_CYCLES = 3
 OBSERVED_CYCLES = 64
 ORBIT_BAND = 0.010
 BIT_BAND = 0.010
@@ -61,7 +62,12 @@ def figures(waves):
     observed = slice(RESET_CYCLES_RELEASE, RESET_CYCLES_RELEASE + OBSERVED_CYCLES)
 
     result = {}
-    result["startup_cycles"] = [startup_cycles([raw_a, raw_b])]
+    # skip the outputs whose bits were decided while a core still held its reset state
+    # Counting them would pass a core that stalls right after release, because the reset
+    # state and its first iterate already give both bit values.
+    fresh = slice(SYNCHRONISER_CYCLES, None)
+    result["startup_cycles"] = [SYNCHRONISER_CYCLES
+                                + startup_cycles([raw_a[fresh], raw_b[fresh]])]
     result["longest_run"] = [longest_run(raw_a[observed].ravel()),
                              longest_run(raw_b[observed].ravel()),
                              longest_run(rnd[observed].ravel())]
