@@ -4,6 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/gulmap.toml
 CORNER ?= tt
 BENCH ?= stage
+JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all whole sim test pytest signoff pending gmid plots clean
@@ -25,7 +26,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $(JOBS) $$config || exit 1; done
 
 pending:
 	@echo "== open items (signoff/pending)"

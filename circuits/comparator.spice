@@ -5,14 +5,17 @@
 XM0 TAIL CLK VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ; holds TAIL near 50 mV once on, so the pair keeps its overdrive
 
 * sense the input
-XM1 DP INP TAIL VSS sg13_lv_nmos w=20u l=1u ng=4 ; 20 um2 for 0.87 mV Vt sigma, gm/ID about 5 at 0.44 mA as the tail closes, L 1u for the lower Vt at ss_cold
-XM2 DN INN TAIL VSS sg13_lv_nmos w=20u l=1u ng=4 ; as XM1
+XM1 DP INP TAIL VSS sg13_lv_nmos w=60u l=0.5u ng=12 ; 30 um2 for 0.71 mV Vt sigma, W/L 120 for gain over the latch offset
+XM2 DN INN TAIL VSS sg13_lv_nmos w=60u l=0.5u ng=12 ; as XM1
 
 * regenerate, OUTN falls first when INP > INN
-XM3 OUTN OUTP DP VSS sg13_lv_nmos w=8u l=0.4u ng=4 ; 3.2 um2 so its Vt mismatch adds little offset, 0.16 ns slower at ss_cold than at 0.13u
-XM4 OUTP OUTN DN VSS sg13_lv_nmos w=8u l=0.4u ng=4
-XM5 OUTN OUTP VDD VDD sg13_lv_pmos w=4u l=0.3u ng=2 ; 1.2 um2 for matching, restores the losing output to VDD, no static current after the decision
-XM6 OUTP OUTN VDD VDD sg13_lv_pmos w=4u l=0.3u ng=2
+* A Vt step on XM3 or XM4 moves the trip point by about 0.35 of itself (0.1 for
+* XM5 or XM6), so these pairs are sized for area, not speed. 16 um2 on XM3 and
+* XM4 gained 0.06 mV of offset sigma for 0.18 ns of decision time.
+XM3 OUTN OUTP DP VSS sg13_lv_nmos w=24u l=0.5u ng=12 ; 12 um2, 0.39 mV at the input
+XM4 OUTP OUTN DN VSS sg13_lv_nmos w=24u l=0.5u ng=12
+XM5 OUTN OUTP VDD VDD sg13_lv_pmos w=8u l=0.4u ng=4 ; 3.2 um2, 0.12 mV at the input, no static current after the decision
+XM6 OUTP OUTN VDD VDD sg13_lv_pmos w=8u l=0.4u ng=4
 
 * precharge outputs and drains
 XM7 OUTN CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; output back at VDD well inside the reset phase

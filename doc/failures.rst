@@ -28,3 +28,56 @@ Coarse output of every bench at 50 ps steps
    A TSTEP of 50 ps also caps the largest step at 50 ps, which made the stage bench take
    twice as long. The stage bench runs at 500 ps, whose slope agreed with 50 ps within
    0.001.
+
+Clock bench operating point at ss_cold
+   Gmin stepping, source stepping and the transient operating point all failed, because the
+   output flip-flops, which have no reset, have no unique DC solution. Every bench with
+   flip-flops now ramps the supply from zero in 2 ns.
+
+Phase-to-complement skew
+   The first clock generator made each complement with an inv_1 behind a NOR gate and
+   reached 78 ps of skew at ss_cold. Each phase and its complement now come from one node
+   and its inv_4 inverse, each into a sized inverter, which gives 19 to 31 ps.
+
+Clock generator too costly to simulate
+   The first clock generator used 14 kit delay cells and ten buf_4 drivers, 252 transistors
+   for each core, a fifth of the whole-circuit run. It now decodes its phases from CLK and
+   two long-channel delay stages, 116 transistors.
+
+Bias mirror error
+   A plain mirror with L = 2 um was 8 % high at typical, because its input diode sat at
+   0.31 V and its outputs at 0.6 V. The self-cascode mirror keeps each output within 1 %
+   from 0.5 to 0.74 V.
+
+OTA feedback factor
+   With 1 um input devices, their 200 fF of gate capacitance cut the feedback factor to 0.22
+   and the time constant to 3.6 ns. The input devices are 32u/0.5u with cascodes on the pair,
+   which keeps A0 near 60 dB.
+
+OTA stability in the autozero phase
+   In unity gain the sampling capacitors sit behind the driving switch, so the OTA carried
+   little load and crossed near 400 MHz with about 20 degrees of margin at ss_cold. Two
+   0.12 pF capacitors across the outputs, connected only while the stage samples, give
+   70 degrees.
+
+OTA common mode during autozero
+   The common-mode feedback first refreshed only while its stage sampled, and its control
+   node was held by two 12 fF sense capacitors against a 0.5 pF gate. In the residue stage
+   the output and input common mode sat at 0.8 V while sampling and the OTA input common
+   mode reached 0.89 V in the amplify phase. A second pair of refresh capacitors now
+   regulates in the sampling phase too, which holds the output common mode within 30 mV of
+   VCM at typical.
+
+Stage figures read on the sampling edge
+   The stage bench first read each sample at the 50 % point of the early phase's fall. By
+   then the edge and the comparator clocked on it had already moved the input by 0.6 % of
+   x and the output by a few millivolts, and the slope read 1.935 at typical. Samples are
+   now read 0.3 ns before the edge starts, as the settled voltages that the orbit
+   iterates, which gives 1.958.
+
+Timestep too small at CLK in the whole-circuit run
+   At tt the whole-circuit run stopped at 842 ns with "timestep too small" on the CLK node,
+   which drives two clock generators and the output logic through 50 ohm, and a mismatch
+   sample stopped the same way at 1.5 us with 50 fF at CLK. The bench now gives CLK a
+   200 fF pad capacitance and runs with abstol = 1e-11 and vntol = 1e-5. Each change alone
+   carried the failing sample past 1.6 us.

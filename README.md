@@ -28,7 +28,32 @@ two cores' bits are XORed into the output, two bits per clock cycle.
 
 ## Results
 
-RESULTS_TABLE
+Each figure below comes from the transistor-level schematic with estimated wire loads,
+simulated by `signoff sim signoff/gulmap.toml BENCH --corner CORNER` with the bench named in
+the first column. Nothing is drawn or extracted yet, and the model rows are not built.
+
+| Row (bench) | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Slope of each branch (`stage`) | 1.94 to 1.98 | 1.959, 1.957 | 1.957, 1.952 | 1.957, 1.955 | schematic |
+| Decision time for 1 mV, window (`stage`) | within 2.5 ns less 30 % | 0.99 ns of 2.67 ns | 1.32 ns of 2.83 ns | 0.82 ns of 2.57 ns | schematic |
+| Escape bound at the measured slope (`stage`) | above the offset | 6.6 mV | 6.8 mV | 7.0 mV | schematic |
+| Breakpoint offset, 30 mismatch samples (`breakpoint`) | -10 to 10 mV | -5.99 to 3.67 mV (sigma 2.37 mV) | | | schematic |
+| Output offset of each branch, 30 samples (`breakpoint`) | | -1.8 to 1.4 mV | | | schematic |
+| OTA phase margin, amplify and autozero (`loop`) | at least 55 deg | 73.4 | 72.2 | 70.5 | schematic |
+| CMFB phase margin, amplify and autozero (`loop`) | at least 45 deg | 88.2 | 86.7 | 88.6 | schematic |
+| OTA A0, unity-gain frequency (`loop`) | | 60.6 dB, 109 MHz | 59.4 dB, 168 MHz | 61.1 dB, 91 MHz | schematic |
+| Orbit slope of each core (`whole`) | 1.94 to 1.98 | 1.9594, 1.9595 | SS_SLOPE | 1.9575, 1.9576 | schematic |
+| Start-up (`whole`) | at most 32 cycles | 5 | SS_START | 5 | schematic |
+| Longest run of core A, core B, RND (`whole`) | at most 16 | 7, 7, 8 | SS_RUN | 6, 7, 7 | schematic |
+| Output errors (`whole`) | | 0 | SS_ERR | 0 | schematic |
+| Power at 25 MHz (`whole`) | at most 3 mW at tt | 1.94 mW | SS_POWER | 2.13 mW | schematic |
+| Slope from a 50 MHz clock, stretch (`stage`) | 1.94 to 1.98 | 1.27, 1.89 (missed) | | | schematic |
+
+The breakpoint offset meets its row but not the design target of 3.5 mV in every sample,
+which leaves less margin to the escape bound than planned. The 50 MHz stretch row is
+missed, because the clock generator's fixed delays leave about 7 ns of the 10 ns half period
+for the amplify phase. The rows still open are listed in `signoff/pending`, which the test
+command prints.
 
 ## Running it
 
