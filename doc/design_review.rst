@@ -147,9 +147,10 @@ Second review
      - The cores never run on transistors with mismatch, so an offset effect missing from
        the model would ship.
      - serious
-     - A fixed-seed mismatch run of the whole bench, judged on start-up, longest run and
-       orbit slope.
-     - Not run yet (pending).
+     - Two fixed-seed mismatch runs of the whole bench, judged on start-up, longest run and
+       orbit slope of each core.
+     - Rows ``function_mismatch``, ``startup_mismatch`` and ``longest_run_mismatch`` of
+       ``whole`` in CI.
    * - S5
      - The OTA is checked for stability only in the amplify phase, but in unity gain
        through its autozero switches its margin is lower.
