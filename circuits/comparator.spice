@@ -5,17 +5,34 @@
 XM0 TAIL CLK VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ; holds TAIL near 50 mV once on, so the pair keeps its overdrive
 
 * sense the input
-XM1 DP INP TAIL VSS sg13_lv_nmos w=60u l=0.5u ng=12 ; 30 um2 for 0.71 mV Vt sigma, W/L 120 for gain over the latch offset
-XM2 DN INN TAIL VSS sg13_lv_nmos w=60u l=0.5u ng=12 ; as XM1
+* The kit draws its L mismatch (2 nm) once per instance whatever ng is, and 1 nm
+* on the input pair moves the trip point by about 0.2 mV. Each side of the pair
+* and of the latch is therefore split into parallel instances.
+XM1A DP INP TAIL VSS sg13_lv_nmos w=15u l=0.5u ng=3 ; 4 x 7.5 um2 for 0.71 mV Vt sigma, W/L 120 for gain over the latch offset
+XM1B DP INP TAIL VSS sg13_lv_nmos w=15u l=0.5u ng=3
+XM1C DP INP TAIL VSS sg13_lv_nmos w=15u l=0.5u ng=3
+XM1D DP INP TAIL VSS sg13_lv_nmos w=15u l=0.5u ng=3
+XM2A DN INN TAIL VSS sg13_lv_nmos w=15u l=0.5u ng=3 ; as XM1A
+XM2B DN INN TAIL VSS sg13_lv_nmos w=15u l=0.5u ng=3
+XM2C DN INN TAIL VSS sg13_lv_nmos w=15u l=0.5u ng=3
+XM2D DN INN TAIL VSS sg13_lv_nmos w=15u l=0.5u ng=3
 
 * regenerate, OUTN falls first when INP > INN
 * A Vt step on XM3 or XM4 moves the trip point by about 0.35 of itself (0.1 for
 * XM5 or XM6), so these pairs are sized for area, not speed. 16 um2 on XM3 and
 * XM4 gained 0.06 mV of offset sigma for 0.18 ns of decision time.
-XM3 OUTN OUTP DP VSS sg13_lv_nmos w=24u l=0.5u ng=12 ; 12 um2, 0.39 mV at the input
-XM4 OUTP OUTN DN VSS sg13_lv_nmos w=24u l=0.5u ng=12
-XM5 OUTN OUTP VDD VDD sg13_lv_pmos w=8u l=0.4u ng=4 ; 3.2 um2, 0.12 mV at the input, no static current after the decision
-XM6 OUTP OUTN VDD VDD sg13_lv_pmos w=8u l=0.4u ng=4
+XM3A OUTN OUTP DP VSS sg13_lv_nmos w=6u l=0.5u ng=3 ; 4 x 3 um2, 0.39 mV at the input
+XM3B OUTN OUTP DP VSS sg13_lv_nmos w=6u l=0.5u ng=3
+XM3C OUTN OUTP DP VSS sg13_lv_nmos w=6u l=0.5u ng=3
+XM3D OUTN OUTP DP VSS sg13_lv_nmos w=6u l=0.5u ng=3
+XM4A OUTP OUTN DN VSS sg13_lv_nmos w=6u l=0.5u ng=3
+XM4B OUTP OUTN DN VSS sg13_lv_nmos w=6u l=0.5u ng=3
+XM4C OUTP OUTN DN VSS sg13_lv_nmos w=6u l=0.5u ng=3
+XM4D OUTP OUTN DN VSS sg13_lv_nmos w=6u l=0.5u ng=3
+XM5A OUTN OUTP VDD VDD sg13_lv_pmos w=4u l=0.4u ng=2 ; 2 x 1.6 um2, 0.12 mV at the input, no static current after the decision
+XM5B OUTN OUTP VDD VDD sg13_lv_pmos w=4u l=0.4u ng=2
+XM6A OUTP OUTN VDD VDD sg13_lv_pmos w=4u l=0.4u ng=2
+XM6B OUTP OUTN VDD VDD sg13_lv_pmos w=4u l=0.4u ng=2
 
 * precharge outputs and drains
 XM7 OUTN CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; output back at VDD well inside the reset phase

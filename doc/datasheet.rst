@@ -70,7 +70,11 @@ each early phase falls about 1 ns before its sampling phase. When the early phas
 the stage's top plates open and its comparator fires, so the decision and the switch
 enables have the lead plus the gap (about 2.5 ns) before the amplify phase begins.
 
-RESULTS_TABLES
+Results
+-------
+
+The figures of every row, with the runs that made them, are in the results table of the
+README. All come from the transistor-level schematic with estimated wire loads.
 
 Design notes
 ------------

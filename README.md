@@ -42,11 +42,12 @@ the first column. Nothing is drawn or extracted yet, and the model rows are not 
 | OTA phase margin, amplify and autozero (`loop`) | at least 55 deg | 73.4 | 72.2 | 70.5 | schematic |
 | CMFB phase margin, amplify and autozero (`loop`) | at least 45 deg | 88.2 | 86.7 | 88.6 | schematic |
 | OTA A0, unity-gain frequency (`loop`) | | 60.6 dB, 109 MHz | 59.4 dB, 168 MHz | 61.1 dB, 91 MHz | schematic |
-| Orbit slope of each core (`whole`) | 1.94 to 1.98 | 1.9594, 1.9595 | SS_SLOPE | 1.9575, 1.9576 | schematic |
-| Start-up (`whole`) | at most 32 cycles | 5 | SS_START | 5 | schematic |
-| Longest run of core A, core B, RND (`whole`) | at most 16 | 7, 7, 8 | SS_RUN | 6, 7, 7 | schematic |
-| Output errors (`whole`) | | 0 | SS_ERR | 0 | schematic |
-| Power at 25 MHz (`whole`) | at most 3 mW at tt | 1.94 mW | SS_POWER | 2.13 mW | schematic |
+| Orbit slope of each core (`whole`) | 1.94 to 1.98 | 1.9612, 1.9614 | 1.9575, 1.9576 | 1.9580, 1.9581 | schematic |
+| Start-up (`whole`) | at most 32 cycles | 5 | 5 | 4 | schematic |
+| Longest run of core A, core B, RND (`whole`) | at most 16 | 9 at most | 9 at most | 9 at most | schematic |
+| Output errors (`whole`) | | 0 | 0 | 0 | schematic |
+| Power at 25 MHz (`whole`) | at most 3 mW at tt | 1.97 mW | 1.79 mW | 2.17 mW | schematic |
+| Orbit slope, start-up and longest run, 2 mismatch samples (`whole`) | as above | 1.9611 to 1.9632, 5 cycles, 7 at most | | | schematic |
 | Slope from a 50 MHz clock, stretch (`stage`) | 1.94 to 1.98 | 1.27, 1.89 (missed) | | | schematic |
 
 The breakpoint offset meets its row but not the design target of 3.5 mV in every sample,
