@@ -7,7 +7,7 @@ BENCH ?= stage
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all whole sim test pytest signoff pending gmid plots clean
+.PHONY: all whole sim test pytest signoff pending cap_array gmid plots clean
 
 all: test
 
@@ -31,6 +31,10 @@ signoff:
 pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+
+# write the capacitor array netlist
+cap_array:
+	$(PYTHON) scripts/cap_array.py
 
 # write the gm/ID tables and their plot
 gmid:

@@ -1,4 +1,5 @@
 * Residue stage capacitor array
+* Written by scripts/cap_array.py
 .subckt cap_array TOPP TOPN CSP CSN CFP CFN DUM
 
 * unit 2u x 2u cap_cmim, 6.3 fF, so 49 units give 0.31 pF per side for kT/C and matching

@@ -68,7 +68,8 @@ delay stages. The phases lag CLK by about 2.7 ns at typical. Between the fall of
 sampling phase and the rise of the other there is a nonoverlap gap of about 1.5 ns, and
 each early phase falls about 1 ns before its sampling phase. When the early phase falls,
 the stage's top plates open and its comparator fires, so the decision and the switch
-enables have the lead plus the gap (about 2.5 ns) before the amplify phase begins.
+enables have the 1 ns lead and the 1.5 ns gap (about 2.5 ns) before the amplify phase
+begins.
 
 Results
 -------
