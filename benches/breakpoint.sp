@@ -3,7 +3,7 @@ Breakpoint of a residue stage fed by a real stage
 .include $ROOT/circuits/core.spice
 
 .param tclk={1u/fclk_mhz}
-.param tstop={11.2*tclk}
+.param tstop={14.2*tclk}
 .param tchange={0.25*tclk}
 .param tedge=1n
 
@@ -64,7 +64,7 @@ save v(clk) v(ph1e) v(ph2e) v(inp) v(inn) v(yp) v(yn) v(s1) v(vrefp) v(vrefn)
 * stop after each decision, before the driver samples again
 let steps = 9
 let cycle = 2
-while cycle < 2 + steps
+while cycle < 4 + steps
   let stoptime = (cycle + 0.6) * tclk
   stop when time = $&stoptime
   let cycle = cycle + 1
@@ -90,6 +90,17 @@ while step < steps
   alter vdrn dc = $&negative
   resume
   let step = step + 1
+end
+
+* read the output offset 2 mV either side of the trip point, clear of slow decisions
+let middle = (low + high) / 2
+foreach side 1 -1
+  let offset = middle + $side * 2m / 1.96
+  let positive = 0.6 + offset / 2
+  let negative = 0.6 - offset / 2
+  alter vdrp dc = $&positive
+  alter vdrn dc = $&negative
+  resume
 end
 set filetype=binary
 write breakpoint.raw

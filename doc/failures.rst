@@ -81,3 +81,21 @@ Timestep too small at CLK in the whole-circuit run
    sample stopped the same way at 1.5 us with 50 fF at CLK. The bench now gives CLK a
    200 fF pad capacitance and runs with abstol = 1e-11 and vntol = 1e-5. Each change alone
    carried the failing sample past 1.6 us.
+
+Comparator offset above the input pair's share
+   Over 30 samples the breakpoint offset had a sigma of 2.37 mV, against 1.2 mV expected
+   from the input pair's threshold mismatch. The kit draws its length mismatch once per
+   instance whatever the finger count, which added about 0.8 mV, and the latch NMOS added
+   1.1 mV. The input pair is now 30 um2 per side in four parallel instances, and the latch
+   NMOS 12 um2 per side in four, which gave a sigma of 1.45 mV.
+
+Search decisions out of order
+   The breakpoint search lands inputs closer together than the comparator's 0.1 mV
+   hysteresis, and one sample gave a 0 above a 1 only 0.02 mV apart, which the trip-point
+   fit rejected. The fit now accepts such a pair within 0.2 mV and takes their mean.
+
+Output offset read next to the trip point
+   The first output offsets were averaged over the search samples. Those sit next to the
+   trip point, where a slow decision closes the switches late, and the first follows the
+   stage's start-up, so single samples read up to -4.2 mV. The bench now adds two cycles
+   2 mV either side of the trip point and reads the offset there, which gives 0.6 mV at most.

@@ -10,6 +10,7 @@ from gulmap.report import run
 from gulmap.tentmap import GAIN_RATIO
 
 FIRST_SEARCH_CYCLE = 2
+OFFSET_SAMPLES = 2
 NOMINAL_SLOPE = 1 + GAIN_RATIO
 
 
@@ -39,16 +40,21 @@ def figures(waves):
     # The branch is the one the decision chose, which inside the offset band is not sign(x).
     branch = np.where(decisions == 1, 1, -1)
     error = y - (NOMINAL_SLOPE * branch * x - GAIN_RATIO * reference)
+    # take the output offset from the last two samples, 2 mV either side of the trip point
+    # The search samples sit next to the trip point, where a slow decision closes the
+    # switches late, and the first one follows the stage's start-up.
     offsets = []
+    last = slice(-OFFSET_SAMPLES, None)
     for sign in (1, -1):
-        if not np.any(branch == sign):
-            raise MeasureError("a branch has no sample")
-        offsets.append(float(np.mean(error[branch == sign])))
+        chosen = branch[last] == sign
+        if not np.any(chosen):
+            raise MeasureError("the offset samples do not cover both branches")
+        offsets.append(float(np.mean(error[last][chosen])))
     return {
         "offset_mv": [1e3 * trip],
         "out_offset_pos_mv": [1e3 * offsets[0]],
         "out_offset_neg_mv": [1e3 * offsets[1]],
-        "resolution_mv": [1e3 * float(np.min(x[decisions == 1]) - np.max(x[decisions == 0]))],
+        "search_step_mv": [1e3 * abs(float(np.min(x[decisions == 1]) - np.max(x[decisions == 0])))],
     }
 
 

@@ -94,8 +94,15 @@ def orbit_slope(x_in, x_out, band):
     return float(slope), float(-intercept)
 
 
-def trip_point(x, decisions):
-    """Input at which the decision changes from 0 to 1, from a sweep across it."""
+TRIP_RESOLUTION = 0.2e-3
+
+
+def trip_point(x, decisions, resolution=TRIP_RESOLUTION):
+    """Input at which the decision changes from 0 to 1, from a sweep or search across it.
+
+    A search ends with inputs closer together than the comparator can resolve, so a 0 above
+    a 1 is accepted when the two lie within the resolution, and the trip point is their mean.
+    """
     x = _as_array(x, "x")
     decisions = np.asarray(decisions)
     if decisions.shape != x.shape:
@@ -106,7 +113,7 @@ def trip_point(x, decisions):
     high = x[decisions == 1]
     if low.size == 0 or high.size == 0:
         raise MeasureError("the sweep does not cross the trip point")
-    if low.max() >= high.min():
+    if low.max() - high.min() > resolution:
         raise MeasureError("decisions are not monotonic in the input")
     return float(0.5 * (low.max() + high.min()))
 

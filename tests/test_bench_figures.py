@@ -80,14 +80,14 @@ def test_stage_missing_vector_fails():
 
 
 def breakpoint_waves(trip, stuck=None):
-    time = np.arange(0, 11.2 * PERIOD, STEP)
-    search = np.array([0.0, 0.0, -8, 8, -4, 4, -2, 2, -1, 1, 0.5, 0.5]) * 1e-3 + trip
+    time = np.arange(0, 14.2 * PERIOD, STEP)
+    search = np.array([0.0, 0.0, -8, 8, -4, 4, -2, 2, -1, 1, -0.25, 0.25, 2, -2, -2]) * 1e-3 + trip
     cycle = np.floor(time / PERIOD).astype(int)
     x = search[cycle]
-    sampled = np.arange(12) * PERIOD + 20.4e-9
-    decided = np.where(search > trip, VDD, 0.0) if stuck is None else np.full(12, stuck)
+    sampled = np.arange(15) * PERIOD + 20.4e-9
+    decided = np.where(search > trip, VDD, 0.0) if stuck is None else np.full(15, stuck)
     branch = np.where(search > trip, 1, -1)
-    output = 1.96 * branch * search - 0.96 * 0.3125 + 0.002
+    output = 1.96 * branch * search - 0.96 * 0.3125 + np.where(branch > 0, 0.002, -0.001)
     return {
         "time": time,
         "v(clk)": square(time, 0, 20e-9),
@@ -108,7 +108,7 @@ def test_breakpoint_trip_and_output_offset(trip):
     result = breakpoint.figures(breakpoint_waves(trip))
     assert result["offset_mv"][0] == pytest.approx(1e3 * trip, abs=0.3)
     assert result["out_offset_pos_mv"][0] == pytest.approx(2.0, abs=0.01)
-    assert result["out_offset_neg_mv"][0] == pytest.approx(2.0, abs=0.01)
+    assert result["out_offset_neg_mv"][0] == pytest.approx(-1.0, abs=0.01)
 
 
 def test_breakpoint_without_a_crossing_fails():

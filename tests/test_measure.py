@@ -100,6 +100,14 @@ def test_trip_point_swapped_decision_fails():
         trip_point(x, (x < 0.001).astype(int))
 
 
+def test_trip_point_within_resolution():
+    x = np.array([-0.004, 0.004, -0.000497, -0.000516, -0.0005, 0.001])
+    decisions = np.array([0, 1, 0, 1, 1, 1])
+    assert trip_point(x, decisions) == pytest.approx(-0.0005065, abs=1e-7)
+    with pytest.raises(MeasureError):
+        trip_point(x, decisions, resolution=0.01e-3)
+
+
 def test_trip_point_needs_a_crossing():
     with pytest.raises(MeasureError):
         trip_point([0.001, 0.002], [1, 1])
