@@ -83,7 +83,7 @@ Design notes
 * The OTA is an NMOS-input folded cascode with cascoded input pair, 32u/0.5u input
   devices at about 120 uA each and about 370 uA in all. Its common-mode feedback has two
   pairs of refresh capacitors, so it regulates in both phases.
-* The comparator is an NMOS-input StrongARM with 20 um\ :sup:`2` input devices, a NAND SR
+* The comparator is an NMOS-input StrongARM with 30 um\ :sup:`2` input devices per side, a NAND SR
   latch and a DONE output that rises only once one output has fallen and S or SB is driven.
 * The two cores leave reset from 0.300 FS and 0.220 FS, taken from a 26-unit rppd ladder
   between VCM and VREFP.

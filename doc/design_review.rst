@@ -35,7 +35,8 @@ First review
      - The OTA is autozeroed in unity gain while its stage samples, and the swap sits
        after the OTA (see case 2 below), so the stored offset cancels on both branches.
      - ``breakpoint`` prints each stage's output offset on each branch beside its
-       trip point, over 30 mismatch samples.
+       trip point, over 30 mismatch samples, held to 2 mV by the rows
+       ``output_offset_pos`` and ``output_offset_neg``.
    * - R3
      - A PMOS-input StrongARM at ss_cold takes 2.5 to 5 ns to decide, longer than its
        window, and with both latch outputs high both swap paths close and short the references.
@@ -72,7 +73,8 @@ First review
      - The plan's own run times put CI at 31 to 39 minutes.
      - serious
      - Short benches, a whole-circuit run timed at typical first.
-     - CI time in each closing note.
+     - CI time in each closing note (33 minutes on 8 cores, set by the whole-circuit run
+       at ss_cold).
    * - R8
      - A folded cascode slews each side with half its tail current.
      - minor
@@ -135,7 +137,8 @@ Second review
      - serious
      - The stage selects the reference by the decision and swaps its output after the
        OTA, so the inputs never swap and the stored offset cancels on both branches.
-     - ``breakpoint`` prints the output offset of each branch.
+     - ``breakpoint`` prints the output offset of each branch, held to 2 mV over 30
+       samples by ``output_offset_pos`` and ``output_offset_neg``.
    * - S3
      - A 4-sigma noise allowance lets a core escape every 20 s on noise alone, which a
        40 ms FIPS run cannot see.

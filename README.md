@@ -29,32 +29,32 @@ two cores' bits are XORed into the output, two bits per clock cycle.
 ## Results
 
 Each figure below comes from the transistor-level schematic with estimated wire loads,
-simulated by `signoff sim signoff/gulmap.toml BENCH --corner CORNER` with the bench named in
-the first column. Nothing is drawn or extracted yet, and the model rows are not built.
+simulated by the test command's `signoff run signoff/gulmap.toml` (the bench is named in the
+first column; `signoff sim signoff/gulmap.toml BENCH --corner CORNER` repeats one run).
+Nothing is drawn or extracted yet, and the model rows are not built.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Slope of each branch (`stage`) | 1.94 to 1.98 | 1.959, 1.957 | 1.957, 1.952 | 1.957, 1.955 | schematic |
-| Decision time for 1 mV, window (`stage`) | within 2.5 ns less 30 % | 0.99 ns of 2.67 ns | 1.32 ns of 2.83 ns | 0.82 ns of 2.57 ns | schematic |
-| Escape bound at the measured slope (`stage`) | above the offset | 6.6 mV | 6.8 mV | 7.0 mV | schematic |
-| Breakpoint offset, 30 mismatch samples (`breakpoint`) | -10 to 10 mV | -5.99 to 3.67 mV (sigma 2.37 mV) | | | schematic |
-| Output offset of each branch, 30 samples (`breakpoint`) | | -1.8 to 1.4 mV | | | schematic |
+| Slope of each branch (`stage`) | 1.94 to 1.98 | 1.961, 1.959 | 1.959, 1.952 | 1.957, 1.956 | schematic |
+| Decision time for 1 mV, window (`stage`) | within 2.5 ns less 30 % | 1.10 ns of 2.67 ns | 1.49 ns of 2.83 ns | 1.04 ns of 2.57 ns | schematic |
+| Escape bound at the measured slope (`stage`) | above the offset | 6.3 mV | 6.5 mV | 6.8 mV | schematic |
+| Breakpoint offset, 30 mismatch samples (`breakpoint`) | -10 to 10 mV | -2.92 to 3.50 mV (sigma 1.41 mV) | | | schematic |
+| Output offset, positive and negative branch, 30 samples (`breakpoint`) | -2 to 2 mV | -1.12 to 1.00, -1.83 to 1.06 mV | | | schematic |
 | OTA phase margin, amplify and autozero (`loop`) | at least 55 deg | 73.4 | 72.2 | 70.5 | schematic |
 | CMFB phase margin, amplify and autozero (`loop`) | at least 45 deg | 88.2 | 86.7 | 88.6 | schematic |
-| OTA A0, unity-gain frequency (`loop`) | | 60.6 dB, 109 MHz | 59.4 dB, 168 MHz | 61.1 dB, 91 MHz | schematic |
-| Orbit slope of each core (`whole`) | 1.94 to 1.98 | 1.9612, 1.9614 | 1.9575, 1.9576 | 1.9580, 1.9581 | schematic |
+| OTA A0, unity-gain frequency, supply current (`loop`) | | 60.6 dB, 109 MHz, 367 uA | 59.4 dB, 168 MHz, 348 uA | 61.1 dB, 91 MHz, 382 uA | schematic |
+| Orbit slope of each core (`whole`) | 1.94 to 1.98 | 1.9617, 1.9617 | 1.9577, 1.9575 | 1.9580, 1.9581 | schematic |
 | Start-up (`whole`) | at most 32 cycles | 5 | 5 | 4 | schematic |
-| Longest run of core A, core B, RND (`whole`) | at most 16 | 9 at most | 9 at most | 9 at most | schematic |
+| Longest run of core A, core B, RND (`whole`) | at most 16 | 5, 9, 6 | 6, 8, 9 | 4, 6, 9 | schematic |
 | Output errors (`whole`) | | 0 | 0 | 0 | schematic |
 | Power at 25 MHz (`whole`) | at most 3 mW at tt | 1.97 mW | 1.79 mW | 2.17 mW | schematic |
-| Orbit slope, start-up and longest run, 2 mismatch samples (`whole`) | as above | 1.9611 to 1.9632, 5 cycles, 7 at most | | | schematic |
-| Slope from a 50 MHz clock, stretch (`stage`) | 1.94 to 1.98 | 1.27, 1.89 (missed) | | | schematic |
+| Orbit slope, start-up and longest run, 2 mismatch samples (`whole`) | as above | 1.9612 to 1.9631, 5 cycles, 7 at most | | | schematic |
+| Slope from a 50 MHz clock, stretch (`stage`) | 1.94 to 1.98 | 1.11, 1.80 (missed) | | | schematic |
 
-The breakpoint offset meets its row but not the design target of 3.5 mV in every sample,
-which leaves less margin to the escape bound than planned. The 50 MHz stretch row is
-missed, because the clock generator's fixed delays leave about 7 ns of the 10 ns half period
-for the amplify phase. The rows still open are listed in `signoff/pending`, which the test
-command prints.
+The breakpoint offset meets its row and, in all 30 samples, the design target of 3.5 mV,
+with its largest sample at that target. The 50 MHz stretch row is missed, because the clock
+generator's fixed delays leave about 7 ns of the 10 ns half period for the amplify phase.
+The rows still open are listed in `signoff/pending`, which the test command prints.
 
 ## Running it
 
