@@ -4,7 +4,8 @@ import sys
 
 import numpy as np
 
-from gulmap.measure import MeasureError, crossings, sample, sampling_instants, trip_point
+from gulmap.measure import (MeasureError, crossings, next_edge, sample, sampling_instants,
+                            trip_point)
 from gulmap.rawfile import signal
 from gulmap.report import run
 from gulmap.tentmap import GAIN_RATIO
@@ -29,7 +30,7 @@ def figures(waves):
     sampled = sampled[(sampled > FIRST_SEARCH_CYCLE * period) & (sampled < held.max())]
     if sampled.size < 6:
         raise MeasureError(f"only {sampled.size} search samples")
-    output_at = np.array([held[held > instant][0] for instant in sampled])
+    output_at = np.array([next_edge(held, instant) for instant in sampled])
     x = sample(time, signal(waves, "inp") - signal(waves, "inn"), sampled)
     decisions = (sample(time, signal(waves, "s1"), sampled + 3e-9) > half).astype(int)
     y = sample(time, signal(waves, "yp") - signal(waves, "yn"), output_at)

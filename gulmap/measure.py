@@ -48,6 +48,14 @@ def sampling_instants(time, early_phase, supply):
     return crossings(time, early_phase, SAMPLE_LEVEL * supply, "fall") - SAMPLE_LEAD
 
 
+def next_edge(edges, instant):
+    """First edge after an instant."""
+    later = np.asarray(edges)[np.asarray(edges) > instant]
+    if later.size == 0:
+        raise MeasureError("edge missing after a sample")
+    return float(later[0])
+
+
 def sample(time, wave, instants):
     """Waveform values at given instants, which must lie inside the record."""
     time = _as_array(time, "time")

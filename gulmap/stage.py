@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from gulmap.measure import (MeasureError, branch_slope, crossings, escape_bound, sample,
-                            sampling_instants)
+from gulmap.measure import (MeasureError, branch_slope, crossings, escape_bound, next_edge,
+                            sample, sampling_instants)
 from gulmap.rawfile import signal
 from gulmap.report import run
 
@@ -35,18 +35,12 @@ def figures(waves):
     if missing:
         raise MeasureError(f"no sampling edge in cycles {missing}")
 
-    def after(edges, instant):
-        later = edges[edges > instant]
-        if later.size == 0:
-            raise MeasureError("edge missing after a sample")
-        return later[0]
-
     x = []
     y = []
     for k in SLOPE_CYCLES:
         instant = cycle_of[k]
         x.append(float(sample(time, signal(waves, "inp") - signal(waves, "inn"), instant)[0]))
-        output_instant = after(held, instant)
+        output_instant = next_edge(held, instant)
         y.append(float(sample(time, signal(waves, "yp") - signal(waves, "yn"), output_instant)[0]))
     slope_pos, fs_pos = branch_slope(x, y, 1)
     slope_neg, fs_neg = branch_slope(x, y, -1)
@@ -59,10 +53,10 @@ def figures(waves):
         if k not in fired_in:
             raise MeasureError(f"no comparator clock edge in cycle {k}")
         instant = fired_in[k]
-        decisions.append(after(done, instant) - instant)
-        windows.append(after(amplify, instant) - instant)
+        decisions.append(next_edge(done, instant) - instant)
+        windows.append(next_edge(amplify, instant) - instant)
         x_k = sample(time, signal(waves, "inp") - signal(waves, "inn"), cycle_of[k])[0]
-        bit = sample(time, signal(waves, "s1"), after(done, instant) + 0.5e-9)[0] > half
+        bit = sample(time, signal(waves, "s1"), next_edge(done, instant) + 0.5e-9)[0] > half
         wrong += int(bit != (x_k > 0))
     decision = max(decisions)
     window = min(windows)

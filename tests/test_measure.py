@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from gulmap.measure import (MeasureError, branch_slope, crossings, escape_bound, longest_run,
-                            orbit_slope, sample, startup_cycles, trip_point)
+                            next_edge, orbit_slope, sample, startup_cycles, trip_point)
 
 
 def tent(x, slope, full_scale):
@@ -151,3 +151,9 @@ def test_escape_bound_values():
     assert escape_bound(1.98, 0.3) == pytest.approx(3.1e-3, abs=0.1e-3)
     with pytest.raises(MeasureError):
         escape_bound(2.0, 0.3)
+
+
+def test_next_edge():
+    assert next_edge([1.0, 2.0, 3.0], 1.5) == 2.0
+    with pytest.raises(MeasureError):
+        next_edge([1.0, 2.0], 2.5)
