@@ -109,6 +109,9 @@ Operating conditions
    * - References
      - VREFP - VREFN = 312.5 mV, VCM = 0.6 V, each through 100 ohm at most
 
+At 85 C with a 1.14 V supply the slope falls below 1.94 on both branches of every stage,
+in the whole circuit too, so the macro does not meet its specification there.
+
 The corners of the results are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives at
 worst speed) and ff_hot (ff, 1.26 V, 85 C, passives at best speed).
 
@@ -331,7 +334,7 @@ Design notes
   26-unit rppd ladder.
 * The gm/ID curves behind the device sizes are in ``doc/gmid.png`` (``make gmid``), and the
   headroom at the slow corner is in ``doc/headroom.rst``.
-* At 85 C and 1.14 V the stage's slope falls below its window on one branch, because the
+* At 85 C and 1.14 V the stage's slope falls below its window on both branches, because the
   outputs start the amplify phase from a high common mode; this and the other open cases
   are in ``signoff/pending``.
 

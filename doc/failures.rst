@@ -159,21 +159,25 @@ Output offset read against the ideal gain
    its positive branch, so only the offset is left.
 
 Slope of the drawn stage at hot and low supply
-   At ss and at ff with 85 C and 1.14 V (``make crossings``) the slope of one branch reads
-   1.909 and 1.933. When the early sampling phase ends, the autozero switches open and the
-   top plates drop by about 60 mV, and until the amplify phase begins no refresh set of the
-   common-mode feedback is applied, so the OTA's outputs rise to a common mode of 0.77 V.
-   The amplify phase starts from there, and the common-mode loop, which steers a third of
-   the tail, brings it down in about 8 ns while the high output stays at 0.73 V, the top
-   of its swing there. The differential output is still moving by 0.5 mV/ns when it is
-   sampled. Two attempts are recorded. Taking VCM down by 40 mV moved that output by 0.9 mV
-   only. Applying the amplify-phase refresh set from the end of the early sampling phase,
-   so that the common mode is held through the gap (tried on the extracted netlist with
-   those six gates moved, and on the schematic alike), took the slope from 1.909 to 1.915
-   at ss_hot and from 1.933 to 1.937 at ff_hot_low. The schematic stage reads 1.951 and
-   1.957 at the same corners, so the drawn stage's parasitics cost about 0.04 of slope
-   there, against 0.004 at tt; which parasitic does is not found yet. Not fixed: the case
-   is listed in ``signoff/pending``.
+   At ss and at ff with 85 C and 1.14 V the slope falls below 1.94 on both branches of
+   every stage, and in the whole circuit the orbit slope of every stage misses there too.
+   The worst stage figures are 1.909 and 1.933, from the stage bench (``make crossings``),
+   which reads the other branch inside the window only because of the way it drives the
+   stage; ``make crossings`` runs no whole circuit at these corners. When the early
+   sampling phase ends, the autozero switches open and the top plates drop by about 60 mV,
+   and until the amplify phase begins no refresh set of the common-mode feedback is
+   applied, so the OTA's outputs rise to a common mode of 0.77 V. The amplify phase starts
+   from there, and the common-mode loop, which steers a third of the tail, brings it down
+   in about 8 ns while the high output stays at 0.73 V, the top of its swing there. The
+   differential output is still moving by 0.5 mV/ns when it is sampled. Two attempts are
+   recorded. Taking VCM down by 40 mV moved that output by 0.9 mV only. Applying the
+   amplify-phase refresh set from the end of the early sampling phase, so that the common
+   mode is held through the gap (tried on the extracted netlist with those six gates
+   moved, and on the schematic alike), took the slope from 1.909 to 1.915 at ss_hot and
+   from 1.933 to 1.937 at ff_hot_low. The schematic stage reads 1.951 and 1.957 at the
+   same corners, so the drawn stage's parasitics cost about 0.04 of slope there, against
+   0.004 at tt; which parasitic does is not found yet. Not fixed: the case is listed in
+   ``signoff/pending``.
 
 Escape margin at ss_cold with mismatch
    In the 30 mismatch samples at ss_cold (``make margin_corners``) sample 10 leaves 0.94 mV,
