@@ -186,6 +186,14 @@ Escape margin at ss_cold with mismatch
    comparator that cancels its own offset or a lower slope target, either of which is a
    change to the drawn stage, and the case is listed in ``signoff/pending``.
 
+Substrate tie out of reach of the OTA's NMOS bias row
+   The OTA's substrate ties ran along its bottom edge, its low rail, its sink rail and its
+   top edge, so the upper part of XM20 (W 8 um, L 4 um) in the NMOS bias row lay 21.2 um from
+   the nearest tie, against the 20 um of the kit's rule LU.b for every part of an N+ active
+   outside the n-well. The kit's deck flags an active only when no part of it is within
+   reach, so the stage passed signoff's DRC. A tie as tall as XM20 now stands beside it,
+   on the VSS track, which leaves every N+ active of the stage within 20 um of a tie.
+
 Drawn stage judged with undrawn blocks
    The configuration of the drawn stage ran the stage bench with the clock generator and
    bias generator, which are not drawn, so signoff judged its slope row on the schematic

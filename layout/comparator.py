@@ -2,7 +2,7 @@
 
 import pya
 
-from draw import DBU, box, label, mos, rail, units, via, wire
+from draw import DBU, box, label, mos, rail, tie, units, via, wire
 
 AXIS = 18.6
 WIDTH = 2 * AXIS
@@ -116,18 +116,6 @@ def gate_bar(cell, fingers, length, edge, contacts, up=True):
         box(cell, "Cont", x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
         box(cell, "Metal1", x - 0.15, centre - 0.15, x + 0.15, centre + 0.15)
     return centre
-
-
-def tie(cell, x, bottom, top):
-    """Vertical substrate tie under a 0.3 um Metal1 strap."""
-    box(cell, "Metal1", x - 0.15, bottom, x + 0.15, top)
-    box(cell, "Activ", x - 0.15, bottom, x + 0.15, top)
-    box(cell, "pSD", x - 0.18, bottom - 0.03, x + 0.18, top + 0.03)
-    count = int((top - bottom - 0.46) / 0.36) + 1
-    first = (bottom + top) / 2 - (count - 1) * 0.36 / 2
-    for index in range(count):
-        centre = first + index * 0.36
-        box(cell, "Cont", x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
 
 
 def strap(cell, y, spans):

@@ -122,6 +122,13 @@ def via(cell, x, y, bottom="Metal1", top="Metal2", columns=1, rows=1):
         box(cell, metal, x - pad_x, y - pad_y, x + pad_x, y + pad_y)
 
 
+def contact_centres(start, end):
+    """Centres of a row of contacts at 0.36 um pitch, 0.15 um or more from the ends."""
+    count = int((end - start - 0.46) / 0.36) + 1
+    first = (start + end) / 2 - (count - 1) * 0.36 / 2
+    return [first + index * 0.36 for index in range(count)]
+
+
 def rail(cell, kind, left, right, y, width=0.44):
     """Metal1 rail centred at y over a substrate tie ("ptap") or an n-well tie ("ntap").
 
@@ -135,13 +142,19 @@ def rail(cell, kind, left, right, y, width=0.44):
     else:
         box(cell, "NWell", left - 0.24, y - 0.39, right + 0.24, y + 0.39)
 
-    # contacts at 0.36 um pitch, 0.15 um or more from the ends
-    count = int((right - left - 0.46) / 0.36) + 1
-    first = (left + right) / 2 - (count - 1) * 0.36 / 2
-    for index in range(count):
-        centre = first + index * 0.36
+    for centre in contact_centres(left, right):
         box(cell, "Cont", centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
     return rail_box
+
+
+def tie(cell, x, bottom, top):
+    """Upright substrate tie centred at x from bottom to top, under a 0.3 um Metal1 strap."""
+    box(cell, "Metal1", x - 0.15, bottom, x + 0.15, top)
+    box(cell, "Activ", x - 0.15, bottom, x + 0.15, top)
+    box(cell, "pSD", x - 0.18, bottom - 0.03, x + 0.18, top + 0.03)
+
+    for centre in contact_centres(bottom, top):
+        box(cell, "Cont", x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
 
 
 STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),

@@ -2,7 +2,7 @@
 
 import pya
 
-from draw import DBU, box, boxes, label, mos, rail, units, via, wire
+from draw import DBU, box, boxes, label, mos, rail, tie, units, via, wire
 
 
 def transistor(cell, kind, x, y, w, l, fingers, mirror=False):
@@ -205,6 +205,7 @@ BIAS = [
     ("nmos", 17.74, NBIAS_ROW, 4, 1, 1, ("VSS", LOWER["VSS"]), ("VBPC", UPPER["VBPC"]), ("VBN", LOWER["VBN"])),
 ]
 LOCAL = {"XR": -8.46, "XA": 5.18}
+TIE = -15.96
 
 # pins on the top edge, by offset from the axis
 TOP_PINS = {"INP": (-4.04, INP_LINE), "INN": (4.04, INN_LINE), "OUTN": (-17.07, INP_LINE),
@@ -237,6 +238,13 @@ def draw(layout):
         device(cell, taps, kind, AXIS + offset, y, w, l, fingers, source, drain, gate)
     for net, offset in LOCAL.items():
         column(cell, taps, net, AXIS + offset, [LOWER[net], UPPER[net]])
+
+    # A substrate tie beside XM20, as tall as its active, keeps every part of the NMOS bias row
+    # within 20 um of a tie (LU.b): the row's top lies 21.2 um above the sink rail.
+    tie(cell, AXIS + TIE, NBIAS_ROW, NBIAS_ROW + 8)
+    box(cell, "Metal1", AXIS + TIE - 0.15, LOWER["VSS"] - 0.145, AXIS + TIE + 0.15, NBIAS_ROW)
+    via(cell, AXIS + TIE, LOWER["VSS"])
+    taps[("VSS", LOWER["VSS"])].append(AXIS + TIE)
 
     # run the spine
     spine = {
