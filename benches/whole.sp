@@ -54,7 +54,10 @@ XL5 ql5 qln5 clk rawb1 vdd vdd vss sg13g2_dfrbp_1
 * default, the fill-in triples at ss_cold and factoring takes a third of the run.
 * Keep trtol at its default. At 20 it saved a third of the iterations, but a mismatch sample
 * then stopped with "timestep too small" at CLK.
-.options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 pivtol=1e-15 num_threads=1
+* rshunt puts 1 Tohm from every node to ground, which takes a 100 fF node at 0.6 V down by
+* 0.24 uV in a 40 ns cycle. Without it the ff_hot run stops with "timestep too small" at CLK
+* 440 ns in, also at reltol 5e-4 or maxord 2.
+.options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 pivtol=1e-15 rshunt=1e12 num_threads=1
 .control
 save v(clk) v(rst_n) v(vdd) v(refp_src) v(refn_src) v(vcm_src) i(vdd) i(vrefp) i(vrefn) i(vvcm) v(ibias)
 save v(rnd0) v(rnd1) v(rawa0) v(rawa1) v(rawb0) v(rawb1)

@@ -80,7 +80,12 @@ Timestep too small at CLK in the whole-circuit run
    which drives two clock generators and the output logic through 50 ohm, and a mismatch
    sample stopped the same way at 1.5 us with 50 fF at CLK. The bench now gives CLK a
    200 fF pad capacitance and runs with abstol = 1e-11 and vntol = 1e-5. Each change alone
-   carried the failing sample past 1.6 us.
+   carried the failing sample past 1.6 us. Once the OTA's bias row had its own substrate
+   tie, the run at ff_hot stopped the same way 440 ns in, also at reltol 5e-4 and with
+   maxord 2. The bench now also puts 1 Tohm from every node to ground (rshunt), which
+   carries that run to its end with an orbit slope of 1.9513, against 1.9515 for the stage
+   without the tie and without rshunt (``signoff sim signoff/gulmap.toml whole --corner
+   ff_hot``).
 
 Comparator offset above the input pair's share
    Over 30 samples the breakpoint offset had a sigma of 2.37 mV, against 1.2 mV expected
