@@ -41,10 +41,7 @@ def device(cell, taps, kind, x, y, w, l, fingers, source, drain, gate, mirror=Fa
         sides.add(upward)
         edge = top if upward else y
         for strip in strips:
-            box(cell, "Metal1", strip - 0.105, min(edge, track - 0.145), strip + 0.105, max(edge, track + 0.145))
-            if len(terminal) == 2:
-                via(cell, strip, track)
-                taps.setdefault((net, track), []).append(strip)
+            drop(cell, taps, net, strip, edge, track, on_track=len(terminal) == 2)
 
     net, track = gate
     half = max(l, 0.3) / 2
@@ -78,12 +75,21 @@ def device(cell, taps, kind, x, y, w, l, fingers, source, drain, gate, mirror=Fa
             box(cell, "Cont", point - 0.08, centre - 0.08, point + 0.08, centre + 0.08)
             box(cell, "Metal1", point - 0.15, centre - 0.15, point + 0.15, centre + 0.15)
     for point in points:
-        if abs(track - centre) > 0.01:
-            box(cell, "Metal1", point - 0.105, min(centre, track - 0.145),
-                point + 0.105, max(centre, track + 0.145))
-        via(cell, point, track)
-        taps.setdefault((net, track), []).append(point)
+        drop(cell, taps, net, point, centre, track)
     return info
+
+
+def drop(cell, taps, net, x, start, track, width=0.21, on_track=True):
+    """Metal1 from start to the net's Metal2 track at y = track, joined through a via.
+
+    With on_track False the Metal1 ends on a Metal1 rail at track instead. A start on the
+    track draws no Metal1, because the pad there already covers the via.
+    """
+    if abs(track - start) > 0.01:
+        box(cell, "Metal1", x - width / 2, min(start, track - 0.145), x + width / 2, max(start, track + 0.145))
+    if on_track:
+        via(cell, x, track)
+        taps.setdefault((net, track), []).append(x)
 
 
 def column(cell, taps, net, x, ys, width=0.21):
@@ -239,12 +245,12 @@ def draw(layout):
     for net, offset in LOCAL.items():
         column(cell, taps, net, AXIS + offset, [LOWER[net], UPPER[net]])
 
-    # A substrate tie beside XM20, as tall as its active, keeps every part of the NMOS bias row
-    # within 20 um of a tie (LU.b): the row's top lies 21.2 um above the sink rail.
-    tie(cell, AXIS + TIE, NBIAS_ROW, NBIAS_ROW + 8)
-    box(cell, "Metal1", AXIS + TIE - 0.15, LOWER["VSS"] - 0.145, AXIS + TIE + 0.15, NBIAS_ROW)
-    via(cell, AXIS + TIE, LOWER["VSS"])
-    taps[("VSS", LOWER["VSS"])].append(AXIS + TIE)
+    # A substrate tie beside XM20, as tall as the row's tallest active (XM20's), keeps every
+    # part of the NMOS bias row within 20 um of a tie (LU.b): the row's top lies 21.2 um above
+    # the sink rail.
+    tallest = max(w / fingers for kind, _, _, w, _, fingers, *_ in BIAS if kind == "nmos")
+    tie(cell, AXIS + TIE, NBIAS_ROW, NBIAS_ROW + tallest)
+    drop(cell, taps, "VSS", AXIS + TIE, NBIAS_ROW, LOWER["VSS"], width=0.3)
 
     # run the spine
     spine = {
